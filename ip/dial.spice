@@ -1,0 +1,23 @@
+.subckt dial vdd vss iin vref ibias clk rng out
+
+xbias vdd vss ibias pbias dial_bias
+xclk vdd vss clk pbias rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_clkdrv
+xota vdd vss pbias vref iin vota vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_ota
+xfb vdd vss iin vota vsense rng dial_feedback
+xfilt vdd vss pbias vsense out dial_filter
+
+* vref decoupling beside the input stage, 20 pF
+xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+
+* wire loads
+cw1 pbias vss 50f
+cw2 vota vss 40f
+cw3 vsense vss 20f
+cw4 rst_a vss 20f
+cw5 rst_b vss 20f
+cw6 tail_a_n vss 20f
+cw7 tail_b_n vss 20f
+cw8 pre_a_n vss 20f
+cw9 pre_b_n vss 20f
+cw10 iin vss 30f
+.ends dial
