@@ -18,7 +18,7 @@ let csa = v(xdut.xota.xin.csa)
 let csb = v(xdut.xota.xin.csb)
 let conducting = (csa + csb + abs(csa - csb))/2
 let dip = conducting - operating
-let dead = dip < -0.1
+let dead = dip lt -0.1
 meas tran dead_time integ dead from=2u to=6u
 meas tran worst_dip min dip from=2u to=6u
 let dead_ns = dead_time*1e9

@@ -31,7 +31,7 @@ foreach phase 0 1
     let switch_mv = 1e3*(v(xdut.xota.xin.tail) - active)
     let tail_vsd = v(vdd) - v(xdut.xota.xin.tail)
     let stage1 = v(xdut.xota.dp)
-    if v(xdut.xota.dn) > stage1
+    if v(xdut.xota.dn) gt stage1
       let stage1 = v(xdut.xota.dn)
     end
     let reset_leak = 1e9*abs(idc + i(vrefs) - (v(iin) - v(vref))/10e6)

@@ -36,13 +36,13 @@ echo "error_low_100_pct = $&error_low_100"
 echo "gain_high_mohm = $&gain_high_mohm"
 echo "gain_low_kohm = $&gain_low_kohm"
 let worst = abs(error_high_30)
-if abs(error_high_100) > worst
+if abs(error_high_100) gt worst
   let worst = abs(error_high_100)
 end
-if abs(error_low_30) > worst
+if abs(error_low_30) gt worst
   let worst = abs(error_low_30)
 end
-if abs(error_low_100) > worst
+if abs(error_low_100) gt worst
   let worst = abs(error_low_100)
 end
 echo "gain_error_pct = $&worst"

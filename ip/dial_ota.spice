@@ -25,6 +25,10 @@ xp8 vota pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.
 * miller capacitor, 30 pF for about 1 MHz gain-bandwidth
 xcc dp mz sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 
+* first-stage output capacitor, 2 pF, holds down the spike that a pair's well
+* edge couples into dp through the drain junctions
+xcp dp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
 * nulling resistor, 7.5 kohm, above 1.5/gm2 at the lowest gm2
 xrz mz vota vss sky130_fd_pr__res_high_po w=0.69 l=15.0
 

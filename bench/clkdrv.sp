@@ -1,0 +1,103 @@
+dial_clkdrv testbench: sequence, interlock and supply current
+.include ip/dial_clkdrv.spice
+.csparam vsup = {vdd}
+.option method=gear
+
+* supplies, driver on its own source
+vdrv vdd 0 {vdd}
+vaux aux 0 {vdd}
+vhigh high 0 1.3
+vref ref 0 0.45
+
+* bias diode, 2.5 uA per unit
+xbias1 pbias pbias aux aux sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbias2 pbias pbias aux aux sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbias3 pbias pbias aux aux sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbias4 pbias pbias aux aux sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+ibias pbias 0 10u
+
+* clock: three normal periods, low runts while high, a stop high,
+* high runts while low, a stop low, then one normal rise
+* runt widths are 5, 10, 20 and 29 ns at the 50% points
+vclk clk_src 0 pwl(
++ 0 0 500n 0 505n {vdd} 1000n {vdd} 1005n 0
++ 1500n 0 1505n {vdd} 2000n {vdd} 2005n 0
++ 2500n 0 2505n {vdd} 3000n {vdd} 3005n 0
++ 3500n 0 3505n {vdd}
++ 3600n {vdd} 3605n 0 3610n {vdd}
++ 3700n {vdd} 3705n 0 3710n 0 3715n {vdd}
++ 3800n {vdd} 3805n 0 3820n 0 3825n {vdd}
++ 3900n {vdd} 3905n 0 3929n 0 3934n {vdd}
++ 6000n {vdd} 6005n 0
++ 6100n 0 6105n {vdd} 6110n 0
++ 6200n 0 6205n {vdd} 6210n {vdd} 6215n 0
++ 6300n 0 6305n {vdd} 6320n {vdd} 6325n 0
++ 6400n 0 6405n {vdd} 6429n {vdd} 6434n 0
++ 8500n 0 8505n {vdd})
+rclk clk_src clk 200
+
+xdut vdd 0 clk pbias rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_clkdrv
+
+* switch gates as loads, plus wire
+xload_ta high tail_a_n high aux sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_tb high tail_b_n high aux sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_ra ref rst_a ref 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_rb ref rst_b ref 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_pa high pre_a_n high aux sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_pb high pre_b_n high aux sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cwire_ta tail_a_n 0 30f
+cwire_tb tail_b_n 0 30f
+cwire_ra rst_a 0 30f
+cwire_rb rst_b 0 30f
+cwire_pa pre_a_n 0 30f
+cwire_pb pre_b_n 0 30f
+
+.control
+save v(rst_a) v(rst_b) v(tail_a_n) v(tail_b_n) v(pre_a_n) v(pre_b_n) i(vdrv)
+tran 0.5n 8600n
+
+let half = vsup/2
+let on_ra = v(rst_a) gt 0.25*vsup
+let on_rb = v(rst_b) gt 0.25*vsup
+let on_ta = v(tail_a_n) lt 0.75*vsup
+let on_tb = v(tail_b_n) lt 0.75*vsup
+let on_pa = v(pre_a_n) lt 0.75*vsup
+let on_pb = v(pre_b_n) lt 0.75*vsup
+
+* delays on two normal rises and the mirrored delays on two normal falls
+meas tran rise1_rt trig v(rst_b) val=$&half fall=1 td=1400n targ v(tail_b_n) val=$&half fall=1 td=1400n
+meas tran rise1_tt trig v(tail_b_n) val=$&half fall=1 td=1400n targ v(tail_a_n) val=$&half rise=1 td=1400n
+meas tran rise2_rt trig v(rst_b) val=$&half fall=1 td=2400n targ v(tail_b_n) val=$&half fall=1 td=2400n
+meas tran rise2_tt trig v(tail_b_n) val=$&half fall=1 td=2400n targ v(tail_a_n) val=$&half rise=1 td=2400n
+meas tran fall1_rt trig v(rst_a) val=$&half fall=1 td=1900n targ v(tail_a_n) val=$&half fall=1 td=1900n
+meas tran fall1_tt trig v(tail_a_n) val=$&half fall=1 td=1900n targ v(tail_b_n) val=$&half rise=1 td=1900n
+meas tran fall2_rt trig v(rst_a) val=$&half fall=1 td=2900n targ v(tail_a_n) val=$&half fall=1 td=2900n
+meas tran fall2_tt trig v(tail_a_n) val=$&half fall=1 td=2900n targ v(tail_b_n) val=$&half rise=1 td=2900n
+foreach name rise1_rt rise1_tt rise2_rt rise2_tt fall1_rt fall1_tt fall2_rt fall2_tt
+  let td_ns = {$name}*1e9
+  echo "td_ns = $&td_ns"
+end
+
+* interlock over the whole run
+let reset_steer = (on_ra and on_ta) + (on_rb and on_tb)
+let pre_clash = (on_pa and (on_ra or on_ta)) + (on_pb and (on_rb or on_tb))
+meas tran reset_steer_s integ reset_steer from=0 to=8600n
+meas tran pre_clash_s integ pre_clash from=0 to=8600n
+let overlap_ns = reset_steer_s*1e9
+let pre_overlap_ns = pre_clash_s*1e9
+echo "overlap_ns = $&overlap_ns"
+echo "pre_overlap_ns = $&pre_overlap_ns"
+
+* make-before-break over the normal periods
+let both_open = (v(tail_a_n) gt half) and (v(tail_b_n) gt half)
+meas tran both_open_s integ both_open from=400n to=3550n
+let tail_open_ns = both_open_s*1e9
+echo "tail_open_ns = $&tail_open_ns"
+
+* two whole periods
+meas tran idd_avg avg i(vdrv) from=1250n to=3250n
+let idd_ua = -idd_avg*1e6
+echo "idd_ua = $&idd_ua"
+rusage time
+.endc
+.end

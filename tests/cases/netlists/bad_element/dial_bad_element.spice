@@ -1,0 +1,7 @@
+.subckt dial_bad_element vdd vss in out
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Rfb in out 1meg
+bdelay out vss v={v(in)}
+.ends dial_bad_element
+vsupply vdd 0 1.8
