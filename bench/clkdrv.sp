@@ -1,6 +1,7 @@
-dial_clkdrv testbench: sequence, interlock and supply current
+dial_clkdrv sequence, interlock and supply current testbench
 .include ip/dial_clkdrv.spice
 .csparam vsup = {vdd}
+* gear integration, because trapezoidal integration rings in the supply current
 .option method=gear
 
 * supplies, driver on its own source
@@ -16,9 +17,9 @@ xbias3 pbias pbias aux aux sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd
 xbias4 pbias pbias aux aux sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 ibias pbias 0 10u
 
-* clock: three normal periods, low runts while high, a stop high,
-* high runts while low, a stop low, then one normal rise
-* runt widths are 5, 10, 20 and 29 ns at the 50% points
+* three normal periods, low runts and a 2 us stop while high, high runts and
+* a 2 us stop while low, then one normal rise. the runts are 5, 10, 20 and
+* 29 ns wide at the 50% points.
 vclk clk_src 0 pwl(
 + 0 0 500n 0 505n {vdd} 1000n {vdd} 1005n 0
 + 1500n 0 1505n {vdd} 2000n {vdd} 2005n 0
@@ -38,13 +39,13 @@ rclk clk_src clk 200
 
 xdut vdd 0 clk pbias rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_clkdrv
 
-* switch gates as loads, plus wire
-xload_ta high tail_a_n high aux sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_tb high tail_b_n high aux sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* switch gates as loads, sized as in dial_inpair, plus wire
+xload_ta high tail_a_n high aux sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_tb high tail_b_n high aux sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xload_ra ref rst_a ref 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_rb ref rst_b ref 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_pa high pre_a_n high aux sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xload_pb high pre_b_n high aux sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload_pa high pre_a_n high aux sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_pb high pre_b_n high aux sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 cwire_ta tail_a_n 0 30f
 cwire_tb tail_b_n 0 30f
 cwire_ra rst_a 0 30f
