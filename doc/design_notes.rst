@@ -49,3 +49,72 @@ The first handover bench failed with "no such vector as 'dead'". Inside a
 ``.control`` block ``<`` and ``>`` are shell redirections, so ``let dead = dip
 < -0.1`` wrote a file instead of a vector. Every bench compares with ``lt`` and
 ``gt``.
+
+Current-starved phase delays
+----------------------------
+
+The first two versions of dial_clkdrv made td with current-starved inverters.
+Biased by a copy of the 2.5 uA lvt unit of pbias, the starving device's own
+drain junction loaded each stage and td reached 12 to 13 ns at tt, above the
+10 ns that the handover allows at ss_cold. A smaller local NMOS mirror was kicked
+by about 50 mV at every edge, and the three delays came out unequal (10.4, 12.1
+and 12.4 ns). Each delay is now an inverter driving about 49 kohm of res_high_po
+into 132 fF of MIM, followed by a restoring inverter whose threshold stays
+between 0.47 and 0.53 of vdd. td lies between 3.3 ns (ff_cold) and 9.0 ns
+(ss_hot), the three delays agree within 4%, and pbias is not used inside the
+block (``clkdrv``).
+
+Precharge decode
+----------------
+
+The precharge of a pair was first defined as "neither reset nor steered"
+(precharge on while the reset is off and the steering switch is open). Built
+that way, the precharge turns off only after the steering switch or the reset
+has started to turn on, so a precharge and its own reset would conduct together
+for a gate delay at every edge, and the replica reservoir would be dumped into
+vref. The decode now raises three requests that never overlap logically (reset
+from NOR(d0, d3), steering from (d1 + d2)(d0 + d3), precharge from
+(d0 + d3) NOR(d1, d2)), and each output also waits until the other two of its
+pair are sensed off. The extra (d0 + d3) term in the steering request gives the
+reset priority when a runt raises both requests at once. Normal edges follow the
+phase table exactly.
+
+Noise by device
+---------------
+
+The ``noise`` bench gives 21.9 pA rms at tt on the high range from 1 Hz to
+10 kHz, duty-weighted over the two static phases with the sensor's 10 Mohm
+noiseless. A run of the same deck with a summary for each generator split the
+output noise power as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share of output noise power
+   * - rf and r_filt, thermal
+     - 37%
+   * - bias NMOS mirror, through pbias into the follower source
+     - 29%
+   * - OTA mirror load
+     - 21%
+   * - input pairs
+     - 6%
+   * - pbias diode
+     - 3%
+   * - follower
+     - 2%
+   * - follower source
+     - 2%
+
+The bias mirror reaches the output outside the loop, through pbias and the
+follower's current source. Longer bias and mirror devices are the first
+remedy, should the stretch figure need it.
+
+Run time
+--------
+
+In the whole sign-off run on 8 cores the spec check took 759 s of wall time and
+the simulations added up to about 100 CPU-minutes. The main bench (231 us of
+simulated time) took 208 to 243 s at each corner, about 1.0 CPU-second for each
+simulated clock period. Each of the 100 ripple runs of 24 us took 40 to 49 s.

@@ -109,7 +109,7 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
      - low
      - Stated in the port table of the datasheet.
      - ``supply`` prints iref_sink_ua.
-   * - R2.1
+   * - SR1
      - Handover: at step 1 the incoming pair's source and well sit at vref
        and the active pair's near 1.3 V. Joined through the steering
        switches they share charge near 0.9 V, both pairs turn off, and the

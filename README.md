@@ -1,0 +1,88 @@
+# DIAL
+
+DIAL is a current-input transimpedance channel on SKY130 for the monitor input
+of a processor's power manager. It reads a leakage or temperature-sensor current
+of up to 300 nA on its 1 Mohm range (10 kHz) or 3 uA on its 100 kohm range
+(100 kHz). Its main figure is the input noise current and its main concern is
+supply rejection. A two-stage Miller OTA holds the summing node at a 0.45 V
+reference, and its input stage holds two identical PMOS pairs on one tail. A
+clock driver steers the tail to one pair at a time at 1 MHz. The idle pair's
+source and n-well rest at the reference, so the pair's traps are cycled against
+1/f noise without a switch on the input.
+
+```
+                 +------------------- dial_feedback --------------------+
+                 | cf from inn to vota, shared by both ranges            |
+                 | rf_high from inn to fh, rf_low from inn to fl         |
+                 | force gates fh, fl to vota; sense gates fh, fl to vsense |
+                 +-------------------------------------------------------+
+                     ^ inn                   ^ vota          | vsense
+  iin ---------------+                       |               v
+                  +--------------------------+--+     +---------------+
+  vref ---- inp ->| dial_ota                    |     | dial_filter   |---> out
+                  | dial_inpair, mirror load,   |     | r_filt c_filt |
+                  | second stage, miller cap    |     | pmos follower |
+                  +-----------------------------+     +---------------+
+                     ^ six phases       ^ pbias               ^ pbias
+  clk --> dial_clkdrv                   |                     |
+  ibias --> dial_bias ------------------+---------------------+
+  rng --> range decoder inside dial_feedback
+```
+
+## Results
+
+Every figure below comes from one whole `signoff run signoff/dial.toml` on the
+schematics (no block is drawn or extracted yet), as the worst over the five
+corners of the specification and, where a row has samples, over its fixed-seed
+mismatch samples.
+
+| Row | Figure | Limit | Worst | Where |
+|---|---|---|---|---|
+| main function, typical | main.gain_error_pct | at most 7 % | 4.01 % | tt |
+| main function, every corner | main.gain_error_pct | at most 25 % | 17.2 % | ff_cold |
+| (1) range ratio, 30 mismatch samples | ratio.ratio | 9.9 to 10.1 | 9.960 | ff_cold, sample 1 |
+| (2) bandwidth, high range | bandwidth.bw_high_khz | at least 8 kHz | 10.18 kHz | ss_hot |
+| (2) bandwidth, low range | bandwidth.bw_low_khz | at least 80 kHz | 90.8 kHz | ss_hot |
+| (3) phase margin, high range | loop.pm_high_deg | at least 50 deg | 108.6 deg | ff_hot |
+| (3) phase margin, low range | loop.pm_low_deg | at least 50 deg | 102.4 deg | ff_hot |
+| (4) input noise, 1 Hz to 10 kHz, high range | noise.in_high_pa | at most 50 pA | 23.9 pA | ff_hot |
+| (5) supply rejection at 100 kHz, high range | psrr.psrr_high_db | at least 30 dB | 33.8 dB | ss_cold |
+| (5) supply rejection at 100 kHz, low range | psrr.psrr_low_db | at least 30 dB | 34.1 dB | ss_cold |
+| (6) ripple, low range, 20 mismatch samples | ripple.ripple_low_mvpp | at most 3 mV pp | 2.05 mV pp | ff_cold, sample 18 |
+| (7) supply current | supply.idd_ua | at most 250 uA | 95.5 uA | tt |
+| noise model against the transistors | model.noise_agreement_db | at most 1 dB | not measured | the model is not built yet |
+| stretch: switched noise estimate | model.noise_switched_pa | at most 35 pA | not measured | the model is not built yet |
+
+The noise figure is an estimate from .noise in each static phase, weighted by the
+duty cycle. ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise of the clocked circuit is not simulated directly. The
+project's own rows (headroom, phase sequence, handover and range change) are met
+at every corner, except the overload recovery (115 us at ss_hot against 100 us),
+which stands in `signoff/pending` with the parts that are not built yet.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make main` | runs the main bench at the typical corner and prints its figures |
+| `make test` | runs the project's tests (the netlist rule check and its cases) |
+| `make signoff` | runs the whole sign-off of `signoff/dial.toml` |
+
+The project needs the `signoff` command, which is installed with the machine
+and judges every row of the specification from the project's benches (read
+`signoff help`). The last line of a `signoff run` is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`, which CI prints. ngspice 45, the sky130A PDK under
+`$PDK_ROOT`, Python 3.11 with NumPy and pytest are needed too. `.ci/run`
+installs what is missing from the package registries.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `ip/` | one hand-written SPICE subcircuit a block: the leaf cells dial_bias, dial_inpair, dial_clkdrv, dial_feedback and dial_filter, and the levels above dial_ota and dial |
+| `bench/` | plain ngspice testbenches, one for each family of figures, and the shared fixture |
+| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `tools/` | the netlist rule check |
+| `tests/` | tests of the check, with their cases in `tests/cases/` |
+| `doc/` | design review table and design notes |
