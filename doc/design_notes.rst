@@ -118,3 +118,14 @@ In the whole sign-off run on 8 cores the spec check took 759 s of wall time and
 the simulations added up to about 100 CPU-minutes. The main bench (231 us of
 simulated time) took 208 to 243 s at each corner, about 1.0 CPU-second for each
 simulated clock period. Each of the 100 ripple runs of 24 us took 40 to 49 s.
+
+Handover without precharge
+--------------------------
+
+A run of the ``handover`` bench at tt on a copy of dial_inpair without its
+precharge switches showed the handover that the phase table alone gives. At
+step 1 the incoming pair's source and well, resting at vref, share charge with
+the active pair's, both sources fall by up to 361 mV, and neither pair conducts
+until the tail has recharged them. The input stage was dead for 160 ns in 4 us,
+about 20 ns at each handover, which is longer than td. The replica precharge of
+dial_inpair removes it (0 ns, with a dip of 52 mV).

@@ -119,4 +119,7 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
        density, gate on vref, on a 10 pF reservoir) precharges the incoming
        pair between steps 0 and 1, and the outgoing pair between steps 2
        and 3. dial_clkdrv drives two more phases, pre_a_n and pre_b_n.
-     - ``handover`` row handover_dead_time at every corner.
+     - ``handover`` row handover_dead_time at every corner. A run at tt with
+       the precharge switches removed gave 160 ns of dead time in 4 us (about
+       20 ns at each handover) and a 361 mV dip of the pair sources. With the
+       precharge the dead time is zero and the dip 52 mV.
