@@ -90,7 +90,7 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
      - ``overload`` row overload_recovery at ss_hot and ff_hot, printing the
        peak of inn and of the idle pair's gate-to-well voltage.
    * - DR9
-     - Noise: the filter and buffer add more than the plan allowed.
+     - Noise: the filter and buffer add more than the architecture first allowed.
      - medium
      - Filter and buffer budget of 10 pA, wide lvt follower, long bias
        devices.
