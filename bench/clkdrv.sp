@@ -10,13 +10,6 @@ vaux aux 0 {vdd}
 vhigh high 0 1.3
 vref ref 0 0.45
 
-* bias diode, 2.5 uA per unit
-xbias1 pbias pbias aux aux sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbias2 pbias pbias aux aux sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbias3 pbias pbias aux aux sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbias4 pbias pbias aux aux sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-ibias pbias 0 10u
-
 * three normal periods, low runts and a 2 us stop while high, high runts and
 * a 2 us stop while low, then one normal rise. the runts are 5, 10, 20 and
 * 29 ns wide at the 50% points.
@@ -37,7 +30,7 @@ vclk clk_src 0 pwl(
 + 8500n 0 8505n {vdd})
 rclk clk_src clk 200
 
-xdut vdd 0 clk pbias rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_clkdrv
+xdut vdd 0 clk rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_clkdrv
 
 * switch gates as loads, sized as in dial_inpair, plus wire
 xload_ta high tail_a_n high aux sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -11,7 +11,7 @@ isen vref iin dc {iin_dc}
 
 * the channel's own wiring, opened at vota for double injection
 xbias vdd 0 ibias pbias dial_bias
-xclk vdd 0 clk pbias rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_clkdrv
+xclk vdd 0 clk rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_clkdrv
 xota vdd 0 pbias vref iin vo vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_ota
 vinj vo vota dc 0 ac {inject}
 iinj 0 vota dc 0 ac {1-inject}

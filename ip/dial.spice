@@ -1,7 +1,7 @@
 .subckt dial vdd vss iin vref ibias clk rng out
 
 xbias vdd vss ibias pbias dial_bias
-xclk vdd vss clk pbias rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_clkdrv
+xclk vdd vss clk rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_clkdrv
 xota vdd vss pbias vref iin vota vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_ota
 xfb vdd vss iin vota vsense rng dial_feedback
 xfilt vdd vss pbias vsense out dial_filter

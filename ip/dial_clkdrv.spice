@@ -1,5 +1,4 @@
-.subckt dial_clkdrv vdd vss clk pbias rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n
-* pbias is left unconnected because the rc delays need no bias current.
+.subckt dial_clkdrv vdd vss clk rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n
 
 * clock input
 xin1_p clk_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ smallest size, slow clk edge sets crowbar current
