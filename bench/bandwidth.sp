@@ -2,6 +2,7 @@ dial bandwidth from the sensor current, static phases, zero and full-scale input
 .include ip/dial_ota.spice
 .include ip/dial.spice
 .include bench/fixture.spice
+.include bench/static_phase.spice
 xdut vdd 0 iin vref ibias clk rng out dial
 .param phase=0 range_high=1 iin_dc=0
 vdd vdd 0 {vdd}

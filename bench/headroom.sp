@@ -2,6 +2,7 @@ dial headroom, static phases, high range, zero and full-scale input
 .include ip/dial_ota.spice
 .include ip/dial.spice
 .include bench/fixture.spice
+.include bench/static_phase.spice
 xdut vdd 0 iin vref ibias clk rng out dial
 .param phase=0 iin_dc=0
 vdd vdd 0 {vdd}

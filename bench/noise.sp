@@ -2,6 +2,7 @@ dial input noise current, high range, duty-weighted over the static phases
 .include ip/dial_ota.spice
 .include ip/dial.spice
 .include bench/fixture.spice
+.include bench/static_phase.spice
 xdut vdd 0 iin vref ibias clk rng out dial
 .param phase=0
 vdd vdd 0 {vdd}
