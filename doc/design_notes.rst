@@ -129,3 +129,37 @@ the active pair's, both sources fall by up to 361 mV, and neither pair conducts
 until the tail has recharged them. The input stage was dead for 160 ns in 4 us,
 about 20 ns at each handover, which is longer than td. The replica precharge of
 dial_inpair removes it (0 ns, with a dip of 52 mV).
+
+Phase delay against process skew
+---------------------------------
+
+At fs with high passives and 105 C the ``clkdrv`` bench gave td of 9.81 ns
+against the phase_delay row's 10 ns (``signoff sim sweeps/crossings.toml clkdrv
+--corner fs_hot_highrc``). Every delay stage ended in an inverter reading a slow
+rc ramp, and a clk edge of either polarity drove all three ramps in the same
+direction. A process skew moves the reading inverter's threshold, so at fs the
+falling ramps crossed late on every stage (rising clk 6.6 ns, falling clk
+9.8 ns). Each stage is now two rc half-delays of about 21 kohm and 132 fF, read
+by inverters, so one ramp falls while the other rises and the skew cancels to
+first order. Every stage inverts, and taps 1 and 3 take their polarity from
+the first tap inverter.
+
+After the change td lies between 3.47 ns (ff_cold) and 9.34 ns (ss_cold) at the
+five corners, and at most 8.67 ns at the crossings (fs_cold_highrc, 8.42 ns at
+fs_hot_highrc). With 10 mismatch samples it spans 3.09 ns (ff_cold, sample 2) to
+9.78 ns (ss_cold, sample 7). The remaining spread within a corner is the decode,
+whose steering output falls through three series PMOS and a weak NMOS, so the
+reset-to-steering delay runs 0.8 ns (ff_cold) to 2.3 ns (ss_cold) longer than
+the steering-to-steering delay.
+
+Static operating point
+----------------------
+
+With the longer delay chain, 3 of 30 mismatch samples of ``ratio`` at tt gave
+ratios of 7.88 to 11.68. Their operating points failed gmin and source stepping,
+ngspice fell back to a transient op, and that stopped before inn had settled
+(vota 2.6 mV off in sample 13). Finer gmin steps (``gminsteps=100``) made it
+worse, with 8 of 30 samples falling back. The static-phase benches now include
+bench/static_phase.spice, which gives newton the delay chain's static levels as
+a nodeset. All 30 samples then converge without a transient op, and the ratio
+spans 9.928 to 10.028 at tt.
