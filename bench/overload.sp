@@ -11,17 +11,22 @@ rrng rngs rng 10k
 isen vref iin pwl(0 0 1u 0 1.01u 3u 30u 3u 30.01u 300n)
 
 .control
-save v(iin) v(out) v(xdut.xota.xin.csb)
+save v(iin) v(vref) v(out) v(xdut.vota) v(xdut.xota.xin.csb)
 tran 10n 330u
 meas tran inn_peak max v(iin) from=20u to=330u
 let gate_well = v(iin) - v(xdut.xota.xin.csb)
 meas tran gate_well_peak max gate_well from=20u to=330u
+let clamp_level = v(iin) - v(vref)
+meas tran clamp_hold_v avg clamp_level from=25u to=30u
+meas tran vota_hold_v avg v(xdut.vota) from=25u to=30u
 meas tran final avg v(out) from=320u to=330u
 let settle_band = abs(v(out) - final) - 0.01*0.3
 meas tran settled when settle_band=0 fall=last
 let recovery = (settled - 30e-6)*1e6
 echo "inn_peak_v = $&inn_peak"
 echo "gate_well_peak_v = $&gate_well_peak"
+echo "clamp_hold_v = $&clamp_hold_v"
+echo "vota_hold_v = $&vota_hold_v"
 echo "recovery_us = $&recovery"
 .endc
 .end

@@ -5,6 +5,7 @@ xclk vdd vss clk rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_clkdrv
 xota vdd vss pbias vref iin vota vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_ota
 xfb vdd vss iin vota vsense rng dial_feedback
 xfilt vdd vss pbias vsense out dial_filter
+xclamp vdd vss pbias iin vref vota dial_clamp
 
 * vref decoupling beside the input stage, 20 pF
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
