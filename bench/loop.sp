@@ -17,6 +17,7 @@ vinj vo vota dc 0 ac {inject}
 iinj 0 vota dc 0 ac {1-inject}
 xfb vdd 0 iin vota vsense rng dial_feedback
 xfilt vdd 0 pbias vsense out dial_filter
+xclamp vdd 0 pbias iin vref vota dial_clamp
 xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 cwota vota 0 40f
 cwsense vsense 0 20f
