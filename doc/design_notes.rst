@@ -129,3 +129,115 @@ the active pair's, both sources fall by up to 361 mV, and neither pair conducts
 until the tail has recharged them. The input stage was dead for 160 ns in 4 us,
 about 20 ns at each handover, which is longer than td. The replica precharge of
 dial_inpair removes it (0 ns, with a dip of 52 mV).
+
+Overload clamp
+--------------
+
+dial_clamp holds the summing node near vref when the input exceeds full
+scale. A diode of 400 um of nfet_01v8_lvt (four units, l 0.42 um) runs from
+inn to vref through a 10 um lvt switch. Every device of the clamp sits in one
+p-well on vref inside a deep n-well on vdd, so none of its junctions is biased
+while the loop holds inn at vref. The switch closes only when vota falls near
+vss. A common-gate nfet_01v8 with its source on vota, biased from a
+weak-inversion diode at 0.25 uA, sinks four times its 0.125 uA pull-up at
+vota = 0, so its drain falls once vota drops below Vt ln 4 (about 33 mV at 0 C
+and 45 mV at 105 C), and an inverter closes the switch. In normal operation
+vota stays at 0.085 V or above, the switch gate rests at vss and the diode is
+disconnected from inn. The switch adds about 10 fF to inn and no conductance.
+
+The p-well to deep n-well junction is not in the netlist. The kit models it as
+sky130_fd_pr__model__parasitic__diode_pw2dn, which is not among the devices
+that the netlist rule check admits. The junction lies between vref and vdd, so
+it touches neither inn nor the leakage figure.
+
+The ``clamp`` bench forces inn 4 mV either side of vref with vota at 0.085 V
+and prints the leakage into inn in each direction. It also prints the clamp
+level, the voltage from inn to vref at 2.3 uA with vota at vss. The
+``overload`` bench gives the recovery on the whole channel: 3 uA on the low
+range, the range changed to high, then 300 nA, and the time for out to come
+within 1% of full scale. All figures below come from ``signoff sim`` on the
+schematics, one run for each bench and corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Leakage (pA)
+     - Clamp level (V)
+     - Recovery without clamp (us)
+     - Recovery with clamp (us)
+     - Peak of inn with clamp (V)
+   * - tt
+     - 0.005
+     - 0.325
+     - 87.6
+     - 68.8
+     - 0.775
+   * - ss_cold
+     - 0.004
+     - 0.382
+     - 106.9
+     - 88.2
+     - 0.832
+   * - ss_hot
+     - 2.35
+     - 0.261
+     - 115.4
+     - 79.4
+     - 0.714
+   * - ff_cold
+     - 0.004
+     - 0.331
+     - 66.8
+     - 53.7
+     - 0.780
+   * - ff_hot
+     - 2.36
+     - 0.210
+     - 71.8
+     - 48.9
+     - 0.662
+
+vota still reaches vss during an overload (1.1 mV at ss_hot). After inn has
+returned to vref, about 50 us of the high range's own settling remain at
+ss_hot. Twelve diode units in place of four gave 74.3 us at ss_hot (the
+overload deck run with the wider diode), which does not justify three times
+the area.
+
+Diode alone on inn
+~~~~~~~~~~~~~~~~~~
+
+The first clamp was the 400 um diode from inn to vref without a switch. It
+recovered in 79.9 us at ss_hot, but its leakage was 2466 to 2624 pA at ff_hot
+and 850 to 895 pA at ss_hot (``clamp``), against 300 pA. An lvt device of
+l 0.42 um carries about 20 nA at zero gate voltage per 400 um at 105 C, and a
+diode trades leakage against clamp level by n Vt for each factor of e, so
+300 pA would have raised the level to about 0.34 V at ss_hot. Its conductance
+at zero bias (0.62 uS at ff_hot) was not far below 1/rf either. The series
+switch was added, which frees the diode's size from the leakage row.
+
+Switch from vota without a diode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A switch from inn to vref, closed from vota as above but with no diode, held
+inn within 1 mV of vref and vota at 20 mV during the overload, which is the
+state that recovers fastest. It latched instead. After the input fell to
+300 nA, vota stayed at 15 mV for the rest of the run at ss_hot (``overload``).
+The OTA balances with inn 1.28 mV below vref at ss_hot (0.44842 V against
+0.44970 V). A switch that holds inn at vref leaves the OTA's input on the side
+that drives vota down, and it sources the current that rf draws beyond the
+input, so the state holds with the input in range. The series diode conducts
+only from inn into vref, which removes the latch.
+
+Keeping vota off vss
+~~~~~~~~~~~~~~~~~~~~
+
+No circuit inside dial_clamp was found that keeps vota off vss. The second
+stage sinks milliamperes with dp high, so vota can only be held by keeping the
+OTA out of saturation through inn. A clamp controlled from vota then closes a
+second loop around the OTA through cf. For that loop to be stable its
+transconductance from vota into inn must stay below about cf times the
+crossover (38 uS), while the clamp must go from less than 300 pA at a vota of
+0.085 V to 2.7 uA before vota reaches vss. This is a hand analysis and was not
+simulated beyond the latch above. A limit on the second stage's drive inside
+dial_ota would keep vota off vss without a second loop.

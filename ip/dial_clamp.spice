@@ -18,7 +18,7 @@ xpr ref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.5
 xnr ref ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vota sense, common gate with its source on vota. At vota = 0 it sinks four
-* times the 0.125 uA pull-up, so sense falls below vota = Vt ln 4 (36 to 45 mV).
+* times the 0.125 uA pull-up, so sense falls below vota = Vt ln 4 (33 to 45 mV).
 xns sense ref vota vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xps sense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
