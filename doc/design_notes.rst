@@ -229,6 +229,22 @@ that drives vota down, and it sources the current that rf draws beyond the
 input, so the state holds with the input in range. The series diode conducts
 only from inn into vref, which removes the latch.
 
+Sink to vss
+~~~~~~~~~~~
+
+A variant replaced the diode to vref with a 2 um lvt diode to vss behind a
+1 um nfet_01v8 switch, driven from vota in the same way. Its leakage was
+7.0 pA at ff_hot (``clamp``), and it recovered in 27.1 us at ss_hot and 28.2 us
+at ff_hot (``overload``), because the sink keeps drawing charge from inn after
+the input falls and so restores cf before vota crosses the trip point. It was
+not kept. With a mild overload (400 nA on the high range, a run of the
+overload deck at ss_hot with that input held for 130 us) the sink pulls inn
+below vref, vota rises above the trip point, the switch opens and the cycle
+repeats. The switch gate toggled between vss and 1.56 V at about 350 kHz, with
+vota between 47 and 53 mV. The clamp to vref conducts only while inn is above
+vref, so the same run with dial_clamp as built holds the switch closed and vota
+at 1.9 mV without any oscillation.
+
 Keeping vota off vss
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -238,6 +254,7 @@ OTA out of saturation through inn. A clamp controlled from vota then closes a
 second loop around the OTA through cf. For that loop to be stable its
 transconductance from vota into inn must stay below about cf times the
 crossover (38 uS), while the clamp must go from less than 300 pA at a vota of
-0.085 V to 2.7 uA before vota reaches vss. This is a hand analysis and was not
-simulated beyond the latch above. A limit on the second stage's drive inside
-dial_ota would keep vota off vss without a second loop.
+0.085 V to 2.7 uA before vota reaches vss. This is a hand analysis, and the
+two variants above show the two outcomes, a latch and an oscillation. A limit
+on the second stage's drive near vss, placed inside dial_ota on dp, would hold
+vota without a loop through cf.
