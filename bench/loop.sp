@@ -12,11 +12,14 @@ isen vref iin dc {iin_dc}
 * the channel's own wiring, opened at vota for double injection
 xbias vdd 0 ibias pbias dial_bias
 xclk vdd 0 clk rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_clkdrv
+.nodeset v(xclk.chain0)={phase*vdd} v(xclk.chain1)={(1-phase)*vdd}
++ v(xclk.chain2)={phase*vdd} v(xclk.chain3)={(1-phase)*vdd}
 xota vdd 0 pbias vref iin vo vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_ota
 vinj vo vota dc 0 ac {inject}
 iinj 0 vota dc 0 ac {1-inject}
 xfb vdd 0 iin vota vsense rng dial_feedback
 xfilt vdd 0 pbias vsense out dial_filter
+xclamp vdd 0 pbias iin vref vota dial_clamp
 xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 cwota vota 0 40f
 cwsense vsense 0 20f
