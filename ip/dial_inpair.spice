@@ -42,11 +42,4 @@ xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xpa csa pre_a_n vrep vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpb csb pre_b_n vrep vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* wire loads
-cw1 tail vss 20f
-cw2 csa vss 30f
-cw3 csb vss 30f
-cw4 dp vss 30f
-cw5 dn vss 30f
-cw6 vrep vss 20f
 .ends dial_inpair

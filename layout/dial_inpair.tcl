@@ -1,0 +1,429 @@
+drc off
+snap internal
+load dial_inpair -silent
+box 0 0 0 0
+
+# drawing helpers, all coordinates in um
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc patch {layer x y dx dy} {
+    rect $layer [expr {$x - $dx / 2.0}] [expr {$y - $dy / 2.0}] \
+        [expr {$x + $dx / 2.0}] [expr {$y + $dy / 2.0}]
+}
+
+proc via1 {x y} { patch via1 $x $y 0.32 0.4 }
+proc via2 {x y} { patch via2 $x $y 0.4 0.4 }
+proc via3 {x y} { patch via3 $x $y 0.4 0.4 }
+proc gatevia {x y} { patch via1 $x $y 0.32 0.26 }
+
+proc hbar {layer y x1 x2 {width 0.4}} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vbar {layer x y1 y2 {width 0.4}} {
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+proc stub {x y1 y2} {
+    vbar metal3 $x $y1 $y2
+    via2 $x $y1
+    via2 $x $y2
+}
+
+proc tag {name layer x y {port -1}} {
+    patch $layer $x $y 0.2 0.2
+    box [expr {$x}]um [expr {$y}]um [expr {$x}]um [expr {$y}]um
+    label $name center $layer
+    if {$port >= 0} {
+        port make $port
+    }
+}
+
+# device placement
+
+# The kit's generator draws fingers at a pitch of l + 0.29 um, source and
+# drain strips in metal1 over the diffusion, a gate contact above and below
+# each finger, and a guard ring in metal1; the offsets below follow from it.
+proc device {type name cx cy w l nf} {
+    global dev
+    set p [sky130::sky130_fd_pr__${type}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    # Full contact rows on all four sides of the ring collide at its
+    # corners, so the top and bottom rows stop short of them. The small
+    # NMOS ring is tied only along its top and bottom.
+    if {[string match nfet* $type]} {
+        set sides {0 0 100 100}
+    } else {
+        set sides {100 100 70 70}
+    }
+    foreach key {viagl viagr viagt viagb} coverage $sides {
+        dict set p $key $coverage
+    }
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${type} $name {*}$p
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set half_x [expr {($x2 - $x1) / 400.0}]
+    set half_y [expr {($y2 - $y1) / 400.0}]
+    move to [expr {$cx - $half_x}]um [expr {$cy - $half_y}]um
+    select clear
+
+    set pitch [expr {$l + 0.29}]
+    if {[string match nfet* $type]} {
+        set gate_gap 0.16
+        set ring_in 0.67
+    } else {
+        set gate_gap 0.205
+        set ring_in 0.715
+    }
+    dict set dev $name [dict create cx $cx cy $cy w $w l $l nf $nf \
+        pitch $pitch gate_gap $gate_gap ring_in $ring_in]
+}
+
+proc g {name key} {
+    global dev
+    return [dict get $dev $name $key]
+}
+
+proc column {name k} {
+    return [expr {[g $name cx] + ($k - [g $name nf] / 2.0) * [g $name pitch]}]
+}
+
+proc pad {name j} {
+    return [expr {[g $name cx] + ($j - ([g $name nf] - 1) / 2.0) * [g $name pitch]}]
+}
+
+proc ring_x {name} {
+    return [expr {[g $name nf] / 2.0 * [g $name pitch] + 0.57}]
+}
+
+# y of the gate contact row above (1) or below (-1) the fingers
+proc gate_y {name side} {
+    set offset [expr {[g $name w] / 2.0 + [g $name gate_gap] + 0.115}]
+    return [expr {[g $name cy] + $side * $offset}]
+}
+
+proc ring_y {name side} {
+    set offset [expr {[g $name w] / 2.0 + [g $name ring_in] + 0.115}]
+    return [expr {[g $name cy] + $side * $offset}]
+}
+
+# metal2 bar at y over the strips of one parity (0 outer, 1 inner), with
+# the guard ring tied in where ring is set
+proc strap {name y parity {ring 0} {reach {}}} {
+    set nf [g $name nf]
+    set xs {}
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        via1 [column $name $k] $y
+        lappend xs [column $name $k]
+    }
+    if {$ring} {
+        set cx [g $name cx]
+        set rx [ring_x $name]
+        via1 [expr {$cx - $rx}] $y
+        via1 [expr {$cx + $rx}] $y
+        lappend xs [expr {$cx - $rx}] [expr {$cx + $rx}]
+    }
+    foreach x $reach {
+        lappend xs $x
+    }
+    set xs [lsort -real $xs]
+    hbar metal2 $y [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
+}
+
+# both gate contact rows joined in metal1
+proc gates {name} {
+    set nf [g $name nf]
+    set half [expr {max([g $name l] - 0.04, 0.6) / 2.0}]
+    foreach side {1 -1} {
+        hbar metal1 [gate_y $name $side] [expr {[pad $name 0] - $half}] \
+            [expr {[pad $name [expr {$nf - 1}]] + $half}] 0.23
+    }
+}
+
+# gate contact at the pad nearest to x, brought out on metal2 to x
+proc gate_tap {name side x} {
+    set nf [g $name nf]
+    set best 0
+    for {set j 1} {$j < $nf} {incr j} {
+        if {abs([pad $name $j] - $x) < abs([pad $name $best] - $x)} {
+            set best $j
+        }
+    }
+    set y [gate_y $name $side]
+    set px [pad $name $best]
+    gatevia $px $y
+    hbar metal2 $y [expr {min($px, $x) - 0.2}] [expr {max($px, $x) + 0.2}]
+    return $y
+}
+
+proc ring_tap {name side} {
+    set y [ring_y $name $side]
+    gatevia [g $name cx] $y
+    return $y
+}
+
+# floorplan
+
+set row_y 17.4
+set unit_x {-12.3 -4.1 4.1 12.3}
+set dummy_x 18.58
+set track [dict create inp 2.5 dp 1.5 csa 0.5 csb -0.5 dn -1.5 inn -2.5]
+set vdd_y 33.0
+set vrep_y -34.5
+set vref_y -35.5
+set pbias_y -37.0
+set vss_y -68.5
+set trunk [dict create cs 23 vrep 32 vref 33 vdd 34 vss 36]
+
+# pair array
+
+# Common centroid in two rows, every unit drawn by the same generator call
+# in the same orientation. Outer strips are sources, so each drain strip is
+# shared by two fingers and the drains face the idle pair's well on half
+# the junction area.
+set rows [list \
+    $row_y {{a dp inp} {b dp inp} {a dn inn} {b dn inn}} \
+    -$row_y {{b dn inn} {a dn inn} {b dp inp} {a dp inp}}]
+
+set index 0
+foreach {cy units} $rows {
+    if {$cy > 0} {
+        set offsets {-2.0 -0.4 1.2}
+        set side -1
+    } else {
+        set offsets {-1.2 0.4 2.0}
+        set side 1
+    }
+    lassign $offsets source_dx drain_dx gate_dx
+    foreach cx $unit_x unit $units {
+        lassign $unit pair drain gate
+        set name pair_[incr index]
+        set source cs$pair
+        device pfet_01v8 $name $cx $cy 25 0.35 8
+        gates $name
+        strap $name [expr {$cy + 8.3}] 0 1
+        strap $name [expr {$cy - 8.3}] 0 1
+        strap $name $cy 1
+
+        set sx [expr {$cx + $source_dx}]
+        vbar metal3 $sx [expr {$cy - $side * 8.3}] [dict get $track $source]
+        via2 $sx [expr {$cy + 8.3}]
+        via2 $sx [expr {$cy - 8.3}]
+        via2 $sx [dict get $track $source]
+
+        stub [expr {$cx + $drain_dx}] $cy [dict get $track $drain]
+
+        set gx [expr {$cx + $gate_dx}]
+        stub $gx [gate_tap $name $side $gx] [dict get $track $gate]
+    }
+
+    # dummies, every terminal on vdd
+    foreach cx [list -$dummy_x $dummy_x] {
+        set name dummy_[incr index]
+        device pfet_01v8 $name $cx $cy 25 0.35 2
+        gates $name
+        strap $name $cy 0 1 [list [column $name 1]]
+        via1 [column $name 1] $cy
+        set bus_y [expr {$cy > 0 ? $vdd_y : -$vdd_y}]
+        set gy [gate_tap $name [expr {-$side}] $cx]
+        stub $cx $cy $bus_y
+        via2 $cx $gy
+    }
+}
+
+foreach net {inp dp csa csb dn inn} {
+    hbar metal2 [dict get $track $net] -16.2 16.2 0.5
+}
+hbar metal2 [dict get $track csa] -[expr {[dict get $trunk cs] + 0.2}] 16.2 0.5
+hbar metal2 [dict get $track csb] -16.2 [expr {[dict get $trunk cs] + 0.2}] 0.5
+
+# tail and steering switches on the axis
+
+set tail_y 47.5
+device pfet_01v8_lvt tail 0 $tail_y 20 1 8
+device pfet_01v8_lvt steer_a -9.5 $tail_y 10 0.35 2
+device pfet_01v8_lvt steer_b 9.5 $tail_y 10 0.35 2
+gates tail
+gates steer_a
+gates steer_b
+
+set top_strap [expr {$tail_y + 5.9}]
+strap tail $top_strap 0 1 [list -9.7 9.7]
+gatevia -9.5 [ring_y steer_a 1]
+gatevia 9.5 [ring_y steer_b 1]
+strap tail [expr {$tail_y - 6.5}] 0 1
+foreach x {-3.0 3.0} {
+    vbar metal3 $x $top_strap $vdd_y
+    via2 $x $top_strap
+    via2 $x [expr {$tail_y - 6.5}]
+    via2 $x $vdd_y
+}
+
+# tail node: tail drains and both steering sources on one bar
+strap tail $tail_y 1 0 [list [column steer_a 0] [column steer_b 2]]
+foreach name {steer_a steer_b} {
+    via1 [column $name 0] $tail_y
+    via1 [column $name 2] $tail_y
+}
+
+set cs_x [dict get $trunk cs]
+set steer_drain_y [expr {$tail_y - 2.0}]
+via1 -9.5 $steer_drain_y
+via1 9.5 $steer_drain_y
+hbar metal2 $steer_drain_y -[expr {$cs_x + 0.2}] -9.3
+hbar metal2 $steer_drain_y 9.3 [expr {$cs_x + 0.2}]
+
+set pbias_top [gate_tap tail -1 0]
+vbar metal3 0 $pbias_top $pbias_y
+via2 0 $pbias_top
+via2 0 $pbias_y
+
+# reset and precharge switches, mirrored about the axis
+
+foreach sign {-1 1} pair {a b} {
+    set x [expr {28.0 * $sign}]
+    set pre pre_$pair
+    set rst rst_$pair
+    device pfet_01v8_lvt $pre $x 8.0 5 0.35 2
+    device nfet_01v8 $rst $x -8.0 2 0.15 1
+    gates $pre
+    gates $rst
+
+    set cs [expr {$cs_x * $sign}]
+    vbar metal3 $cs $steer_drain_y -8.0
+    via2 $cs $steer_drain_y
+    via2 $cs [dict get $track cs$pair]
+
+    # precharge: drain strip on cs, sources on vrep, well on vdd
+    via1 $x 8.0
+    hbar metal2 8.0 [expr {min($x, $cs) - 0.2}] [expr {max($x, $cs) + 0.2}]
+    via2 $cs 8.0
+    set vrep_x [expr {[dict get $trunk vrep] * $sign}]
+    strap $pre 9.5 0 0 [list $vrep_x]
+    via2 $vrep_x 9.5
+    set vdd_x [expr {[dict get $trunk vdd] * $sign}]
+    set y [ring_tap $pre 1]
+    hbar metal2 $y [expr {min($x, $vdd_x) - 0.2}] [expr {max($x, $vdd_x) + 0.2}]
+    via2 $vdd_x $y
+
+    # reset: inner strip on cs, outer strip on vref, ring on vss
+    set inner [expr {$sign < 0 ? 1 : 0}]
+    set outer [expr {1 - $inner}]
+    via1 [column $rst $inner] -8.0
+    hbar metal2 -8.0 [expr {min([column $rst $inner], $cs) - 0.2}] \
+        [expr {max([column $rst $inner], $cs) + 0.2}]
+    via2 $cs -8.0
+    set vref_x [expr {[dict get $trunk vref] * $sign}]
+    via1 [column $rst $outer] -8.6
+    hbar metal2 -8.6 [expr {min([column $rst $outer], $vref_x) - 0.2}] \
+        [expr {max([column $rst $outer], $vref_x) + 0.2}]
+    via2 $vref_x -8.6
+    set vss_x [expr {[dict get $trunk vss] * $sign}]
+    set y [ring_tap $rst -1]
+    hbar metal2 $y [expr {min($x, $vss_x) - 0.2}] [expr {max($x, $vss_x) + 0.2}]
+    via2 $vss_x $y
+
+    stub $vrep_x 9.5 $vrep_y
+    stub $vref_x -8.6 $vref_y
+    stub $vdd_x $vdd_y -$vdd_y
+    stub $vss_x [ring_y $rst -1] $vss_y
+}
+
+# replica, its two sources and the reservoir on the axis
+
+set rep_y -53.0
+device pfet_01v8 replica 0 $rep_y 25 0.35 8
+gates replica
+strap replica [expr {$rep_y + 8.3}] 0 1
+strap replica [expr {$rep_y - 8.3}] 0 1
+strap replica $rep_y 1
+vbar metal3 -2.0 $vrep_y -67.0
+via2 -2.0 $vrep_y
+via2 -2.0 [expr {$rep_y + 8.3}]
+via2 -2.0 [expr {$rep_y - 8.3}]
+stub 0.4 $rep_y $vss_y
+stub 1.2 [gate_tap replica 1 1.2] $vref_y
+
+foreach sign {-1 1} number {1 2} {
+    set name replica_source_$number
+    set x [expr {9.5 * $sign}]
+    device pfet_01v8_lvt $name $x $rep_y 20 1 1
+    gates $name
+    set vdd_column [expr {$sign < 0 ? 0 : 1}]
+    set vrep_column [expr {1 - $vdd_column}]
+    strap $name [expr {$rep_y + 4.0}] $vdd_column 1
+    set vx [expr {$x - 0.9 * $sign}]
+    stub [expr {$x + 0.9 * $sign}] [expr {$rep_y + 4.0}] -$vdd_y
+    via1 [column $name $vrep_column] [expr {$rep_y - 4.0}]
+    hbar metal2 [expr {$rep_y - 4.0}] [expr {min([column $name $vrep_column], $vx) - 0.2}] \
+        [expr {max([column $name $vrep_column], $vx) + 0.2}]
+    stub $vx [expr {$rep_y - 4.0}] $vrep_y
+    stub $x [gate_tap $name 1 $x] $pbias_y
+}
+
+# reservoir, 70 um square; the generator stops at 30 um, so the plates are
+# painted directly and extract as one cap_mim_m3_1
+set cap_top -72.0
+rect metal3 -35.14 [expr {$cap_top - 70.14}] 35.14 [expr {$cap_top + 0.14}]
+rect mimcap -35.0 [expr {$cap_top - 70.0}] 35.0 $cap_top
+rect mimcc -34.8 [expr {$cap_top - 69.8}] 34.8 [expr {$cap_top - 0.2}]
+rect metal4 -35.0 [expr {$cap_top - 70.0}] 35.0 $cap_top
+rect metal4 -2.4 [expr {$cap_top - 1.0}] -1.6 -66.6
+via3 -2.0 -67.0
+foreach x {-20.0 20.0} {
+    vbar metal3 $x [expr {$cap_top + 0.1}] $vss_y
+    via2 $x $vss_y
+}
+
+# buses below and above the array
+
+hbar metal2 $vdd_y -34.2 34.2 1.0
+hbar metal2 -$vdd_y -34.2 34.2 1.0
+hbar metal2 $vrep_y -32.2 32.2 0.5
+hbar metal2 $vref_y -33.2 33.2 0.5
+hbar metal2 $pbias_y -9.7 9.7 0.5
+hbar metal2 $vss_y -36.2 36.2 0.5
+
+# ports and probed nets
+
+set order {vdd vss pbias inp inn dp dn vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n}
+set places [dict create \
+    vdd [list metal2 0 $vdd_y] \
+    vss [list metal2 -10.0 $vss_y] \
+    pbias [list metal2 -5.0 $pbias_y] \
+    inp [list metal2 -15.0 [dict get $track inp]] \
+    inn [list metal2 -15.0 [dict get $track inn]] \
+    dp [list metal2 -15.0 [dict get $track dp]] \
+    dn [list metal2 -15.0 [dict get $track dn]] \
+    vref [list metal2 -20.0 $vref_y] \
+    rst_a [list metal1 -28.0 [gate_y rst_a 1]] \
+    rst_b [list metal1 28.0 [gate_y rst_b 1]] \
+    tail_a_n [list metal1 -9.5 [gate_y steer_a 1]] \
+    tail_b_n [list metal1 9.5 [gate_y steer_b 1]] \
+    pre_a_n [list metal1 -28.0 [gate_y pre_a 1]] \
+    pre_b_n [list metal1 28.0 [gate_y pre_b 1]]]
+set number 0
+foreach name $order {
+    lassign [dict get $places $name] layer x y
+    tag $name $layer $x $y [incr number]
+}
+tag csa metal2 -18.0 [dict get $track csa]
+tag csb metal2 18.0 [dict get $track csb]
+tag tail metal2 0 $tail_y
+tag vrep metal2 -20.0 $vrep_y
+
+# output
+
+select top cell
+file mkdir build/gds
+gds write build/gds/dial_inpair.gds
+puts "layout: build/gds/dial_inpair.gds"
+quit -noprompt
