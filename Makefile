@@ -1,4 +1,4 @@
-.PHONY: main test netlists signoff
+.PHONY: main test netlists signoff layout layout-image transfer
 
 main:
 	signoff sim signoff/dial.toml main --corner tt
@@ -11,3 +11,20 @@ netlists:
 
 signoff:
 	signoff run signoff/dial.toml
+
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+layout:
+	rm -f build/gds/dial_inpair.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dial_inpair.tcl < /dev/null
+	test -s build/gds/dial_inpair.gds
+
+layout-image: layout
+	klayout -zz -r layout/dial_inpair_png.py
+
+# offset-difference transfer to the low-range ripple (schematic, for the
+# device names) and the ripple left with no mismatch (extracted)
+transfer: layout
+	signoff sim sweeps/inpair_transfer.toml inpair_transfer --schematic --corner $(CORNERS) -j 2 --out build/transfer
+	signoff sim signoff/dial.toml ripple --samples 0 --corner $(CORNERS) -j 2 --out build/glitch

@@ -186,12 +186,13 @@ set trunk [dict create cs 23 vrep 32 vref 33 vdd 34 vss 36]
 # pair array
 
 # Common centroid in two rows, every unit drawn by the same generator call
-# in the same orientation. Outer strips are sources, so each drain strip is
-# shared by two fingers and the drains face the idle pair's well on half
-# the junction area.
+# in the same orientation. Pair a holds the outer columns and pair b the
+# inner ones, so both sides of a pair see the same surroundings and a
+# gradient that is even across the array leaves no offset difference.
+# Outer strips are sources, so each drain strip is shared by two fingers.
 set rows [list \
-    $row_y {{a dp inp} {b dp inp} {a dn inn} {b dn inn}} \
-    -$row_y {{b dn inn} {a dn inn} {b dp inp} {a dp inp}}]
+    $row_y {{a dp inp} {b dp inp} {b dn inn} {a dn inn}} \
+    -$row_y {{a dn inn} {b dn inn} {b dp inp} {a dp inp}}]
 
 set index 0
 foreach {cy units} $rows {
