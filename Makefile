@@ -23,8 +23,8 @@ layout:
 layout-image: layout
 	klayout -zz -r layout/dial_inpair_png.py
 
-# offset-difference transfer to the low-range ripple (schematic, for the
-# device names) and the ripple left with no mismatch (extracted)
+# offset-difference transfer to the low-range ripple, on a schematic copy
+# of the input stage, and the ripple left with no mismatch, extracted
 transfer: layout
 	signoff sim sweeps/inpair_transfer.toml inpair_transfer --schematic --corner $(CORNERS) -j 2 --out build/transfer
 	signoff sim signoff/dial.toml ripple --samples 0 --corner $(CORNERS) -j 2 --out build/glitch

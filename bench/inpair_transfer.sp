@@ -1,5 +1,4 @@
 dial ripple against a known pair offset difference, low range
-.include ip/dial_ota.spice
 .include ip/dial.spice
 .include bench/fixture.spice
 xdut vdd 0 iin vref ibias clk rng out dial
@@ -10,16 +9,102 @@ vrng rngs 0 0
 rrng rngs rng 10k
 isen vref iin pwl(0 0 10u 0 10.01u 3u)
 
+* measurement copies of dial_ota and dial_inpair, in which a source in
+* series with the gates of pair a's inp units sets a known offset of pair a
+.subckt dial_ota vdd vss pbias inp inn vota vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n
+
+xin vdd vss pbias inp inn dp dn vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_inpair_shift
+
+* mirror load, diode on the inn side, long for low 1/f noise
+xl1 dn dn vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xl2 dp dn vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* second stage, weak inversion so vota reaches 0.085 V saturated
+xm2a vota dp vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2b vota dp vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2c vota dp vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2d vota dp vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* second-stage load, eight lvt units for 20 uA
+xp1 vota pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2 vota pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp3 vota pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp4 vota pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp5 vota pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp6 vota pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp7 vota pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp8 vota pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* miller capacitor, 30 pF for about 1 MHz gain-bandwidth
+xcc dp mz sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+
+* first-stage output capacitor, 2 pF, holds down the spike that a pair's well
+* edge couples into dp through the drain junctions
+xcp dp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* nulling resistor, 7.5 kohm, above 1.5/gm2 at the lowest gm2
+xrz mz vota vss sky130_fd_pr__res_high_po w=0.69 l=15.0
+
+* wire loads
+cw1 vota vss 30f
+cw2 mz vss 10f
+.ends dial_ota
+
+.subckt dial_inpair_shift vdd vss pbias inp inn dp dn vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n
+
+* tail, eight 2.5 uA lvt units for 20 uA
+xt1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xt2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xt3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xt4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xt5 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xt6 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xt7 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xt8 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* steering switches, about 8 mV at 20 uA (lvt has no length under 0.35 um)
+xsa csa tail_a_n tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsb csb tail_b_n tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* known offset of pair a, set from the control block
+vshift inp_shift inp 0
+
+* pair a, source and well on csa, two w=200 units each side for 140 um2
+xap1 dp inp_shift csa csa sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
+xap2 dp inp_shift csa csa sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
+xan1 dn inn csa csa sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
+xan2 dn inn csa csa sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
+
+* pair b, identical, source and well on csb
+xbp1 dp inp csb csb sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
+xbp2 dp inp csb csb sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
+xbn1 dn inn csb csb sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
+xbn2 dn inn csb csb sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
+
+* reset switches to vref
+xra csa rst_a vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb csb rst_b vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* replica of the active source, one pair unit at the pair's current density
+xrep vss vref vrep vrep sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
+xrs1 vrep pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrs2 vrep pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* replica reservoir, much larger than a pair's source and well
+xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* precharge switches from the replica
+xpa csa pre_a_n vrep vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpb csb pre_b_n vrep vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+.ends dial_inpair_shift
+
 .control
 set num_threads=1
 save v(out)
-
-* threshold shift on both units of pair a's inp side, in mV; the schematic
-* names are needed, so this runs with --schematic
 foreach shift 0 2 -2
-  let delvto = $shift*1e-3
-  alter @m.xdut.xota.xin.xap1.msky130_fd_pr__pfet_01v8[delvto] = $&delvto
-  alter @m.xdut.xota.xin.xap2.msky130_fd_pr__pfet_01v8[delvto] = $&delvto
+  let volts = $shift*1e-3
+  alter @v.xdut.xota.xin.vshift[dc] = $&volts
   tran 1n 24u
   meas tran ripple_zero pp v(out) from=8u to=10u
   meas tran ripple_full pp v(out) from=22u to=24u

@@ -175,7 +175,7 @@ proc ring_tap {name side} {
 set row_y 17.4
 set unit_x {-12.3 -4.1 4.1 12.3}
 set dummy_x 18.58
-set track [dict create inp 2.5 dp 1.5 csa 0.5 csb -0.5 dn -1.5 inn -2.5]
+set track [dict create inp 3.5 dp 2.5 csa 0.5 csb -0.5 dn -2.5 inn -3.5]
 set vdd_y 33.0
 set vrep_y -34.5
 set vref_y -35.5
@@ -186,13 +186,14 @@ set trunk [dict create cs 23 vrep 32 vref 33 vdd 34 vss 36]
 # pair array
 
 # Common centroid in two rows, every unit drawn by the same generator call
-# in the same orientation. Pair a holds the outer columns and pair b the
-# inner ones, so both sides of a pair see the same surroundings and a
-# gradient that is even across the array leaves no offset difference.
-# Outer strips are sources, so each drain strip is shared by two fingers.
+# in the same orientation. The inp units of both pairs hold the outer
+# columns and the inn units the inner ones, so a gradient that is even
+# across the array moves both pairs alike and leaves no offset difference,
+# and both wells have the same neighbours. Outer strips are sources, so
+# each drain strip is shared by two fingers.
 set rows [list \
-    $row_y {{a dp inp} {b dp inp} {b dn inn} {a dn inn}} \
-    -$row_y {{a dn inn} {b dn inn} {b dp inp} {a dp inp}}]
+    $row_y {{a dp inp} {a dn inn} {b dn inn} {b dp inp}} \
+    -$row_y {{b dp inp} {b dn inn} {a dn inn} {a dp inp}}]
 
 set index 0
 foreach {cy units} $rows {
@@ -245,6 +246,16 @@ foreach net {inp dp csa csb dn inn} {
 }
 hbar metal2 [dict get $track csa] -[expr {[dict get $trunk cs] + 0.2}] 16.2 0.5
 hbar metal2 [dict get $track csb] -16.2 [expr {[dict get $trunk cs] + 0.2}] 0.5
+
+# Shields on vdd between the source tracks and the drain tracks. Without
+# them csa runs beside dp and csb beside dn, and each well edge at a
+# handover kicks the two drains unequally.
+set vdd_x [dict get $trunk vdd]
+foreach y {1.5 -1.5} {
+    hbar metal2 $y -[expr {$vdd_x + 0.2}] [expr {$vdd_x + 0.2}] 0.5
+    via2 -$vdd_x $y
+    via2 $vdd_x $y
+}
 
 # tail and steering switches on the axis
 
