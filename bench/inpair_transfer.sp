@@ -102,23 +102,38 @@ xpb csb pre_b_n vrep vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 p
 .control
 set num_threads=1
 save v(out)
-foreach shift 0 2 -2
-  let volts = $shift*1e-3
+
+* The ripple is measured at offsets of 4 and 8 mV, where the square wave
+* outgrows the handover glitch, so that the slope between them is the
+* square wave's own gain and not masked by the glitch.
+foreach k 1 2 3 4 5
+  if $k le 3
+    let volts = 4e-3*($k - 1)
+  else
+    let volts = -4e-3*($k - 3)
+  end
   alter @v.xdut.xota.xin.vshift[dc] = $&volts
   tran 1n 24u
   meas tran ripple_zero pp v(out) from=8u to=10u
   meas tran ripple_full pp v(out) from=22u to=24u
   let worst = 1e3*max(ripple_zero, ripple_full)
-  if $shift = 0
-    echo "ripple_none_mvpp = $&worst"
-  end
-  if $shift = 2
-    echo "ripple_plus_mvpp = $&worst"
-  end
-  if $shift = -2
-    echo "ripple_minus_mvpp = $&worst"
-  end
+  set ripple_$k = $&worst
   destroy all
 end
+
+let none = $ripple_1
+let plus4 = $ripple_2
+let plus8 = $ripple_3
+let minus4 = $ripple_4
+let minus8 = $ripple_5
+let transfer_plus = (plus8 - plus4)/4
+let transfer_minus = (minus8 - minus4)/4
+let transfer = max(transfer_plus, transfer_minus)
+echo "ripple_none_mvpp = $&none"
+echo "ripple_plus4_mvpp = $&plus4"
+echo "ripple_plus8_mvpp = $&plus8"
+echo "ripple_minus4_mvpp = $&minus4"
+echo "ripple_minus8_mvpp = $&minus8"
+echo "transfer_mvpp_per_mv = $&transfer"
 .endc
 .end
