@@ -129,3 +129,233 @@ the active pair's, both sources fall by up to 361 mV, and neither pair conducts
 until the tail has recharged them. The input stage was dead for 160 ns in 4 us,
 about 20 ns at each handover, which is longer than td. The replica precharge of
 dial_inpair removes it (0 ns, with a dip of 52 mV).
+
+Input stage layout
+------------------
+
+dial_inpair is drawn by a Magic script (``make layout``) with the kit's device
+generators and extracted with capacitance only. The block measures 72.4 um by
+200.7 um (14,533 um2, ``dial_inpair.area_um2``), and about a third of it is the
+70 um square reservoir of the replica. ``signoff run signoff/dial_inpair.toml``
+passes DRC in KLayout's deck and in Magic's full rules, matches in LVS, and meets
+its one row at every corner.
+
+.. image:: dial_inpair.png
+   :width: 200px
+
+Pair array
+~~~~~~~~~~
+
+Each pair device is two units of pfet_01v8 with 8 fingers of w 25 um and l
+0.35 um (200 um a unit). Every unit comes from the same generator call, has the
+same orientation and sits in its own n-well inside its own guard ring, which is
+strapped to the unit's source bars. The eight units form two rows of four with a
+two-finger dummy at each row end (every terminal of a dummy on vdd).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Column 1
+     - Column 2
+     - Column 3
+     - Column 4
+   * - upper
+     - a, inp
+     - a, inn
+     - b, inn
+     - b, inp
+   * - lower
+     - b, inp
+     - b, inn
+     - a, inn
+     - a, inp
+
+The two units of every device are point-symmetric about the centre of the array,
+so a linear gradient leaves no offset in any pair. The inp units of both pairs
+hold the outer columns and the inn units the inner ones. A gradient that is even
+across the array then moves the offsets of both pairs alike, and the offset
+difference, which is what returns as ripple, does not see it. Both wells also
+have the same neighbours (a dummy on one side of each outer unit).
+
+The outer diffusion strips of a unit are sources, so each of its four drain
+strips is shared by two fingers. The extracted drain area is 29 um2 a unit
+against 58 um2 for one unshared device of the same width, which halves the
+junctions through which the idle pair leaks into vref. Drains cannot be shared
+between units, because neighbouring units sit in wells on different nets.
+
+The source, drain and gate of each unit leave on metal3 stubs to metal2 tracks in
+the channel between the rows, in the order inp, dp, vdd, csa, csb, vdd, dn and
+inn. The two vdd tracks shield the source tracks from the drain tracks, so that
+each well's edge at a handover couples equally into dp and dn. In the extracted
+netlist csa couples 53.9 fF to dp and 54.0 fF to dn (csb 53.8 and 53.9 fF), and
+both source nets carry 252.8 fF in all.
+
+The tail (8 fingers of w 20 um, l 1 um, one unit a finger, drains inner) sits on
+the axis above the array with a steering switch on each side. The replica unit,
+drawn by the same call as the pair units, sits on the axis below, between its
+two source units, with the reservoir under it. The reset and precharge switches
+of pair a are on the left at the channel's height and those of pair b mirror
+them on the right. The kit's MIM generator stops at 30 um, so the reservoir's
+plates are painted, and the extraction gives one cap_mim_m3_1 of w 70 um and
+l 70 um as in the schematic.
+
+Offset difference and its limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row pair_offset_difference of ``signoff/dial_inpair.toml`` holds the
+extracted block alone. Its testbench steers the tail to one pair while the other
+is reset, holds dp and dn at 0.6 V (the first-stage level at tt in
+``headroom``), sweeps inp and takes the input at which the two drain currents
+are equal as that pair's offset. Held nodes add no mismatch of their own. The
+bench prints pair a's offset minus pair b's. In ``signoff run
+signoff/dial_inpair.toml`` the 30 samples gave a sigma of 1.01 mV and values
+from -1.91 to 2.10 mV (ss_hot, sample 29), nearly the same at every corner.
+
+The limit is the share of the 3 mV pp of ripple_low that the offset difference
+may take. ``make transfer`` measures the ripple of the low range with a known
+offset on pair a, set by a source in series with the gates of its inp units in
+a schematic copy of the input stage, and the ripple of the extracted channel
+with no mismatch (``ripple``, no samples). The transfer is the slope of the
+ripple between offsets of 4 and 8 mV of either sign, the worse of the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ripple, no mismatch, extracted (mV pp)
+     - Ripple, no offset, schematic copy (mV pp)
+     - Ripple at 4 / 8 mV (mV pp)
+     - Ripple at -4 / -8 mV (mV pp)
+     - Transfer (mV pp per mV)
+   * - tt
+     - 0.457
+     - 0.556
+     - 2.053 / 3.570
+     - 2.055 / 3.583
+     - 0.382
+   * - ss_cold
+     - 0.521
+     - 0.653
+     - 1.756 / 2.911
+     - 1.777 / 2.939
+     - 0.290
+   * - ss_hot
+     - 0.370
+     - 0.427
+     - 1.461 / 2.545
+     - 1.496 / 2.557
+     - 0.271
+   * - ff_cold
+     - 0.580
+     - 0.709
+     - 2.813 / 4.959
+     - 2.824 / 4.996
+     - 0.543
+   * - ff_hot
+     - 0.405
+     - 0.422
+     - 2.323 / 4.309
+     - 2.336 / 4.337
+     - 0.500
+
+The worse glitch of the two columns is 0.709 mV and the worst transfer 0.543 mV
+pp per mV, both at ff_cold, so the row's limit is (3 - 0.709) / 0.543 = 4.2 mV
+of either sign. The peak-to-peak of a sum is at most the sum of the parts, so a
+pair difference inside the limit keeps the ripple under 3 mV pp at every corner.
+
+Channel with the extracted input stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/dial.toml`` simulates the extracted input stage in every bench. The
+figures below compare it with the schematic (``--schematic``, wire loads
+removed) on the same benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Extracted
+     - Schematic
+   * - ``headroom``, tt
+     - active pair source-gate voltage
+     - 0.796 V
+     - 0.798 V
+   * - ``headroom``, tt
+     - steering drop
+     - 6.78 mV
+     - 6.75 mV
+   * - ``headroom``, tt
+     - tail source-drain voltage
+     - 0.547 V
+     - 0.545 V
+   * - ``headroom``, tt
+     - higher first-stage node
+     - 0.607 V
+     - 0.607 V
+   * - ``headroom``, tt
+     - idle pair leakage into vref
+     - 0.011 nA
+     - 0.027 nA
+   * - ``handover``, tt
+     - dead time, source dip
+     - 0 ns, 51.7 mV
+     - 0 ns, 52.0 mV
+   * - ``noise``, tt
+     - input noise, high range
+     - 21.9 pA
+     - 21.9 pA
+   * - ``ripple``, tt, 20 samples
+     - worst ripple, low range
+     - 1.23 mV pp (sample 20)
+     - 1.53 mV pp (sample 18)
+   * - ``ripple``, ff_cold, 20 samples
+     - worst ripple, low range
+     - 1.71 mV pp (sample 20)
+     - 2.07 mV pp (sample 18)
+
+The idle pair's leakage at tt falls to less than half with the shared drains.
+The ripple is also lower with the layout. The drawn block has half of the
+schematic's drain junction area, and its wiring differs from the schematic's
+estimated wire loads, but the two effects were not separated.
+
+Layout failures met
+~~~~~~~~~~~~~~~~~~~
+
+The first GDS had 160 contact spacing errors (mcon.2) and metal1 slivers
+(met1.1) at the corners of every guard ring. The generator's contact rows on all
+four sides of a ring collide at its corners. The top and bottom rows now cover
+70% of their side, and the small NMOS ring of a reset switch has contacts only
+along its top and bottom.
+
+The single-finger reset switches failed the metal1 minimum area (m1.6) on their
+gate contacts, and every source stub of the lower row started at the wrong bar,
+which left a via stack alone on metal3 (m3.6). Gate bars are now at least
+0.6 um long, and the lower row's stubs start from its lower source bar.
+
+The first array put the inp units of pair a and the inn units of pair b in the
+outer columns, so an even gradient entered both pair offsets with opposite signs
+and doubled in their difference. The second kept pair a outer and pair b inner.
+It cancelled the gradient, but csa then faced the vdd dummies (7.5 fF to vdd
+against 2.0 fF for csb), and the ripple with no mismatch rose from 0.46 to
+0.89 mV pp at tt and to 1.08 mV pp at ff_cold (``ripple``, no samples). The
+present order, inp units outer, gives both wells the same neighbours.
+
+With the tracks in the order inp, dp, csa, csb, dn, inn, csa ran beside dp and
+csb beside dn, and csa coupled 55.9 fF to dp against 54.0 fF to dn. The vdd
+shields between source and drain tracks bring the two within 0.2 fF. With the
+third order and the shields the ripple with no mismatch is 0.457 mV pp at tt and
+0.580 mV pp at ff_cold.
+
+The first transfer bench shifted pair a's threshold with ngspice's ``alter`` of
+the BSIM4 instance parameter delvto. At tt it worked, but at the other corners
+the altered instances left the corner: ``alter delvto = 0`` alone gave pair a an
+offset of 14.5 mV at ss_hot in the offset bench, and the ripple with no intended
+offset came out at 4.8 mV pp (ss_cold) to 8.4 mV pp (ff_cold). The offset is now
+set by a source in series with the gates in a schematic copy of the input stage.
+
+A second version took the transfer as the ripple's rise from 0 to 2 mV of offset
+(0.378 mV pp per mV at tt, 0.520 at ff_cold). Part of the square wave hides under
+the handover glitch at that size, which understates the gain, so the slope between
+4 and 8 mV is used.
