@@ -1,4 +1,4 @@
-.PHONY: main test netlists signoff crossings
+.PHONY: main test netlists signoff crossings layout layout-image transfer
 
 main:
 	signoff sim signoff/dial.toml main --corner tt
@@ -19,3 +19,20 @@ CROSSING_BENCHES = headroom clkdrv feedback handover ratio bandwidth loop noise 
 
 crossings:
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 1 --out build/crossings
+
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+layout:
+	rm -f build/gds/dial_inpair.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dial_inpair.tcl < /dev/null
+	test -s build/gds/dial_inpair.gds
+
+layout-image: layout
+	klayout -zz -r layout/dial_inpair_png.py
+
+# offset-difference transfer to the low-range ripple, on a schematic copy
+# of the input stage, and the ripple left with no mismatch, extracted
+transfer: layout
+	signoff sim sweeps/inpair_transfer.toml inpair_transfer --schematic --corner $(CORNERS) -j 2 --out build/transfer
+	signoff sim signoff/dial.toml ripple --samples 0 --corner $(CORNERS) -j 2 --out build/glitch
