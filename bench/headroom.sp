@@ -1,54 +1,60 @@
-dial headroom, static phases, high range, zero and full-scale input
+dial headroom, static phases, both ranges, zero and full-scale input
 .include ip/dial_ota.spice
 .include ip/dial.spice
 .include bench/fixture.spice
 xdut vdd 0 iin vref ibias clk rng out dial
-.param phase=0 iin_dc=0
+.param phase=0 range_high=1 iin_dc=0
 vdd vdd 0 {vdd}
 vclk clks 0 {phase*vdd}
 rclk clks clk 200
-vrng rngs 0 {vdd}
+vrng rngs 0 {range_high*vdd}
 rrng rngs rng 10k
 isen vref iin dc {iin_dc}
 
 .control
-foreach phase 0 1
-  foreach level 0 1
-    alterparam phase = $phase
-    let idc = $level*300e-9
-    alterparam iin_dc = $&idc
-    reset
-    op
+foreach range 1 0
+  foreach phase 0 1
+    foreach level 0 1
+      alterparam range_high = $range
+      alterparam phase = $phase
+      let full = 3e-6 - $range*2.7e-6
+      let idc = $level*full
+      alterparam iin_dc = $&idc
+      reset
+      op
 
-    if $phase = 0
-      let active = v(xdut.xota.xin.csa)
-      let idle = v(xdut.xota.xin.csb)
-    else
-      let active = v(xdut.xota.xin.csb)
-      let idle = v(xdut.xota.xin.csa)
-    end
-    let vsg_pair = active - v(vref)
-    let switch_mv = 1e3*(v(xdut.xota.xin.tail) - active)
-    let tail_vsd = v(vdd) - v(xdut.xota.xin.tail)
-    let stage1 = v(xdut.xota.dp)
-    if v(xdut.xota.dn) gt stage1
-      let stage1 = v(xdut.xota.dn)
-    end
-    let reset_leak = 1e9*abs(idc + i(vrefs) - (v(iin) - v(vref))/10e6)
-    let ibias_margin = v(vdd) - v(ibias)
-    let follower_vsd = v(vdd) - v(out)
-    let vota = v(xdut.vota)
-    let idle_rest = 1e3*abs(idle - v(vref))
-    echo "vsg_pair_v = $&vsg_pair"
-    echo "switch_mv = $&switch_mv"
-    echo "tail_vsd_v = $&tail_vsd"
-    echo "stage1_v = $&stage1"
-    echo "reset_leak_na = $&reset_leak"
-    echo "idle_rest_mv = $&idle_rest"
-    echo "ibias_margin_v = $&ibias_margin"
-    echo "follower_vsd_v = $&follower_vsd"
-    if $level = 1
-      echo "vota_full_v = $&vota"
+      if $phase = 0
+        let active = v(xdut.xota.xin.csa)
+        let idle = v(xdut.xota.xin.csb)
+      else
+        let active = v(xdut.xota.xin.csb)
+        let idle = v(xdut.xota.xin.csa)
+      end
+      let vsg_pair = active - v(vref)
+      let switch_mv = 1e3*(v(xdut.xota.xin.tail) - active)
+      let tail_vsd = v(vdd) - v(xdut.xota.xin.tail)
+      let stage1 = v(xdut.xota.dp)
+      if v(xdut.xota.dn) gt stage1
+        let stage1 = v(xdut.xota.dn)
+      end
+      let reset_leak = 1e9*abs(idc + i(vrefs) - (v(iin) - v(vref))/10e6)
+      let ibias_margin = v(vdd) - v(ibias)
+      let follower_vsd = v(vdd) - v(out)
+      let vota = v(xdut.vota)
+      let stage2_sat = vota - @m.xdut.xota.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+      let idle_rest = 1e3*abs(idle - v(vref))
+      echo "vsg_pair_v = $&vsg_pair"
+      echo "switch_mv = $&switch_mv"
+      echo "tail_vsd_v = $&tail_vsd"
+      echo "stage1_v = $&stage1"
+      echo "reset_leak_na = $&reset_leak"
+      echo "idle_rest_mv = $&idle_rest"
+      echo "ibias_margin_v = $&ibias_margin"
+      echo "follower_vsd_v = $&follower_vsd"
+      echo "stage2_sat_v = $&stage2_sat"
+      if $level = 1
+        echo "vota_full_v = $&vota"
+      end
     end
   end
 end
