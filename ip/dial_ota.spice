@@ -4,9 +4,9 @@ xin vdd vss pbias inp inn dp dn vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b
 
 * mirror load, diode on the inn side, long for low 1/f noise
 * lvt holds dn near 0.48 V at fs and 105 C, so the idle pair's drains stay off
-* its well at vref
-xl1 dn dn vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=8 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xl2 dp dn vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=8 ad=27.84 as=27.84 pd=192.58 ps=192.58
+* its well at vref. A larger mirror slows dn and doubles the handover glitch.
+xl1 dn dn vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xl2 dp dn vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * second stage, weak inversion so vota reaches 0.085 V saturated
 xm2a vota dp vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
