@@ -7,11 +7,11 @@ xr2 rmid vf vss sky130_fd_pr__res_high_po w=0.69 l=105.05
 * c_filt, 4.7 pF for a 340 kHz pole
 xcf vf vss sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3
 
-* follower, n-well on its source, wide for low 1/f noise
-xf1 vss vf out out sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xf2 vss vf out out sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xf3 vss vf out out sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xf4 vss vf out out sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* follower, n-well on its source, wide and 2 um long for low 1/f noise
+xf1 vss vf out out sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xf2 vss vf out out sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xf3 vss vf out out sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xf4 vss vf out out sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * follower source, eight lvt units for 20 uA
 * 4 um long for supply rejection, its output conductance against the follower's gm
