@@ -129,3 +129,209 @@ the active pair's, both sources fall by up to 361 mV, and neither pair conducts
 until the tail has recharged them. The input stage was dead for 160 ns in 4 us,
 about 20 ns at each handover, which is longer than td. The replica precharge of
 dial_inpair removes it (0 ns, with a dip of 52 mV).
+
+Idle-pair leakage at fs and 105 C
+---------------------------------
+
+At the fs crossing and 105 C the reset switch of the idle pair carried 25.0 nA
+at 1.98 V and 22.2 nA at 1.62 V, against 20 nA for idle_pair_leakage
+(``signoff sim sweeps/crossings.toml headroom``, corners fs_hot_1v98 and
+fs_hot_1v62). The NMOS mirror load of dial_ota needed 0.60 V on its diode node
+dn at 12 uA on the slow NMOS, and the idle pair's drain junctions conducted from
+dn into their well at vref. The mirror load is now nfet_01v8_lvt of the same
+size (w 48 um, l 4 um). dn fell to 0.486 V at fs_hot_1v98 and the leakage to
+4.7 nA. dp is set by the second stage, so the lvt mirror stays saturated, with
+at least 0.33 V of Vds - Vdsat at the five corners (ff_hot is the lowest). The
+phase margin did not move (102.4 degrees on the low range at ff_hot,
+``loop``).
+
+.. list-table:: Idle-pair leakage and higher first-stage node, both ranges and levels (``headroom``)
+   :header-rows: 1
+
+   * - Corner
+     - Leakage before
+     - Leakage after
+     - First-stage node after
+   * - fs_hot_1v98
+     - 25.0 nA
+     - 4.7 nA
+     - 0.534 V
+   * - fs_hot_1v62
+     - 22.2 nA
+     - 4.2 nA
+     - 0.531 V
+   * - ss_hot
+     - 12.5 nA
+     - 2.5 nA
+     - 0.517 V
+   * - ff_hot
+     - 7.4 nA
+     - 0.64 nA
+     - 0.486 V
+
+A mirror load with four times the W*L (w 96 um, l 8 um) was tried first for its
+lower 1/f noise. Its larger gate slowed dn, and the handover glitch at ff_cold
+doubled (1.51 mV of ripple without mismatch against 0.70 mV, ``ripple``), with
+2.85 mV at the worst of 20 samples. The lvt device of the original size already
+cuts the load's noise by about half, so the larger mirror was dropped.
+
+Second stage at full scale on both ranges
+-----------------------------------------
+
+At ff with high passives and 105 C, vota at full scale was 0.0848 V on the high
+range and 0.0837 V on the low range, against 0.085 V for vota_floor, and the
+``headroom`` bench ran only the high range. vota follows from rf at its highest
+value there (1.21 times nominal), and the low range loses another 1.1 mV in its
+force switch. The bench now runs both ranges at zero and full scale (300 nA and
+3 uA), and prints ``stage2_sat_v``, which is vota less the model's vdsat of the
+second-stage device. The row second_stage_saturation holds it at 0 V or more.
+
+After the repairs vota at full scale is 0.0879 V (high range) and 0.0865 V (low
+range) at ff_hot_highrc, and stage2_sat_v is 0.025 V there. Note that the 3 mV
+gained on vota is not margin of the second stage. The lvt mirror changed the
+first stage's drain balance (dn now sits about 40 mV under dp instead of 84 mV
+above it at that corner), which moved the systematic offset at inn from 1.9 mV
+under vref to 0.9 mV above it. Pair mismatch of the same order can take it back.
+At a Vds of 2.7 UT the second stage's own gain gm/gds is about 8 there, so the
+weak-inversion floor, not the model's vdsat, limits the stage. The lowest
+stage2_sat_v at the five corners is 0.036 V (ss_hot, low range).
+
+Supply rejection of the follower
+--------------------------------
+
+psrr_high was 33.8 dB at ss_cold against 30 dB (``psrr``). The follower's
+current source (eight lvt units of w 20 um, l 1 um) set it with its output
+conductance against the follower's gm, and the budget of the architecture
+(section Budgets) gives 39.4 dB at twice the length. The units are now 4 um long
+and 80 um wide, which keeps the W/L of the pbias diode. The follower current
+stays near its design value (18.2 uA at tt and ss_cold, 19.4 uA at ff_hot), and
+at ss_cold the source has 1.39 uS of output conductance against 0.287 mS of
+follower gm, with 0.520 V of Vsd (follower_source_headroom, at least 0.3 V). No
+cascode was needed.
+
+.. list-table:: Supply rejection at 100 kHz, worst of phases and levels (``psrr``)
+   :header-rows: 1
+
+   * - Corner
+     - psrr_high before
+     - psrr_high after
+     - psrr_low before
+     - psrr_low after
+   * - tt
+     - 34.9 dB
+     - 44.7 dB
+     - 35.1 dB
+     - 45.7 dB
+   * - ss_cold
+     - 33.8 dB
+     - 43.6 dB
+     - 34.1 dB
+     - 44.6 dB
+   * - ss_hot
+     - 34.5 dB
+     - 43.5 dB
+     - 34.7 dB
+     - 44.4 dB
+   * - ff_cold
+     - 35.6 dB
+     - 46.0 dB
+     - 35.6 dB
+     - 46.7 dB
+   * - ff_hot
+     - 35.8 dB
+     - 45.6 dB
+     - 35.9 dB
+     - 46.5 dB
+
+The rows psrr_high_margin and psrr_low_margin hold both figures at 40 dB. The
+longer follower (see below) costs about 1 dB against a follower of l 1 um.
+
+Noise of the bias mirror and the output path
+--------------------------------------------
+
+The first cut gave 21.9 pA at tt and 23.9 pA at ff_hot (``noise``). The bias
+NMOS mirror reached the output through pbias and the follower source, outside
+the loop, and its share is 1/f. A low-pass on the follower source's gate would
+need a corner near 100 Hz, which breaks the settling of the ``main`` bench, so
+none is used. The noise is cut where it is made: the mirror devices of dial_bias
+went from w 16 um, l 4 um to w 64 um, l 16 um, the OTA mirror load is lvt (see
+above), and the follower went from w 25 um, l 1 um to w 50 um, l 2 um.
+
+Four times the W*L in dial_bias (w 32 um, l 8 um) gave 17.0 pA at tt but
+19.4 pA at ff_hot together with the larger OTA load, so the length was doubled
+again. The longer mirror then left its own Vds - Vdsat at 22 mV at ff_hot,
+because its Vds is its Vgs plus the drop across the cascode bias resistor less
+the cascode's Vgs. A wider mirror (w 128 um) lowered Vgs and Vds together and
+gained nothing. The bias resistor was raised from 25 kohm to 35 kohm, which
+gives the mirror 96 mV of margin at ff_hot and keeps the ibias pin 0.539 V below
+vdd at ss_cold (ibias_pin_margin, at least 0.4 V). Once the OTA load had
+returned to its original size (19.2 pA at ff_hot), the longer follower took the
+figure to 19.0 pA there.
+
+.. list-table:: Input noise, 1 Hz to 10 kHz, high range (``noise``)
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - 21.9 pA
+     - 16.5 pA
+   * - ss_cold
+     - 20.3 pA
+     - 15.1 pA
+   * - ss_hot
+     - 20.8 pA
+     - 16.6 pA
+   * - ff_cold
+     - 23.7 pA
+     - 17.3 pA
+   * - ff_hot
+     - 23.9 pA
+     - 19.0 pA
+
+The row noise_high_margin holds the figure at 20 pA. The split below comes from
+a copy of the ``noise`` bench, kept outside the sign-off configuration, that runs
+the same .noise with a summary for each generator (``noise v(out) isen dec 20 1
+10k 1``) through ``signoff sim`` at the corner. Both static phases give the same
+total, so phase 0 is shown. Shares are of the output noise power.
+
+.. list-table:: Noise by device after the repair
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ff_hot (worst)
+   * - rf, thermal
+     - 62% (13.0 pA)
+     - 65% (15.3 pA)
+   * - input pairs
+     - 11% (5.4 pA)
+     - 9.0% (5.7 pA)
+   * - OTA mirror load
+     - 9.2% (5.0 pA)
+     - 8.2% (5.4 pA)
+   * - r_filt, thermal
+     - 7.3% (4.5 pA)
+     - 7.3% (5.1 pA)
+   * - bias NMOS mirror
+     - 4.9% (3.6 pA)
+     - 4.9% (4.2 pA)
+   * - pbias diode
+     - 4.7% (3.6 pA)
+     - 4.2% (3.9 pA)
+   * - follower
+     - 1.0% (1.6 pA)
+     - 1.0% (1.9 pA)
+   * - follower source
+     - 0.3% (1.0 pA)
+     - 0.4% (1.2 pA)
+   * - total
+     - 16.5 pA
+     - 19.0 pA
+
+Before the repair the same split at ff_hot gave rf 41%, bias NMOS mirror 25%
+(12.1 pA), OTA mirror load 17% (9.9 pA), input pairs 5.7% and follower 2.1%
+(3.5 pA). Thermal noise of rf now takes two thirds at every corner. About half of
+the bias mirror's remaining share is its channel thermal noise, which more W*L
+does not remove.
