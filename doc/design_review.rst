@@ -123,3 +123,119 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
        the precharge switches removed gave 160 ns of dead time in 4 us (about
        20 ns at each handover) and a 361 mV dip of the pair sources. With the
        precharge the dead time is zero and the dip 52 mV.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was run at the five corners and at the crossings of
+supply, temperature, process and passives that they do not reach. The cases
+below did not hold, and each was fixed in the circuit. The runs named are
+``signoff sim`` runs of the bench at that corner (the crossing corners are in
+``sweeps/crossings.toml``) and the whole ``signoff run signoff/dial.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - overload_recovery 115.4 us at ss_hot against 100 us, with inn near
+       1.29 V during the overload.
+     - medium
+     - dial_clamp: a 400 um lvt diode from inn to vref behind a switch that
+       closes only when vota falls below about 40 mV, every device in one
+       p-well on vref inside a deep n-well. 79.4 us at ss_hot, 48.9 us at
+       ff_hot.
+     - ``overload`` row overload_recovery at ss_hot and ff_hot, ``clamp`` row
+       clamp_leakage at every corner.
+   * - R2
+     - fs at 105 C: the idle pair leaked 25.0 nA (1.98 V) and 22.2 nA (1.62 V)
+       into vref against 20 nA, with dn at 0.60 V.
+     - medium
+     - OTA mirror load on nfet_01v8_lvt of the same size, dn 0.486 V, 4.7 nA.
+       The drawn pair units share their drains (29 um2 of drain junction a
+       unit against 58 um2).
+     - ``headroom`` row idle_pair_leakage at every corner, and at fs_hot_1v98
+       and fs_hot_1v62 in the crossings run.
+   * - R3
+     - ff with high passives at 105 C: vota at full scale 0.0848 V (high
+       range) and 0.0837 V (low range) against 0.085 V, and only the high
+       range was checked.
+     - low
+     - ``headroom`` runs both ranges at zero and full scale and prints the
+       second stage's vota less its vdsat. 0.0879 and 0.0865 V after the lvt
+       mirror load, which moved the OTA's systematic offset. That is not
+       margin of the second stage, as the design notes say.
+     - ``headroom`` rows vota_floor and second_stage_saturation, both ranges,
+       every corner and the crossings run.
+   * - R4
+     - psrr_high 33.8 dB at ss_cold, set by the follower source's output
+       conductance against the follower's gm.
+     - medium
+     - Follower source units of w 80 um and l 4 um. 43.5 dB (high range) and
+       44.4 dB (low range) at the worst corner, ss_hot.
+     - ``psrr`` rows psrr_high and psrr_low, and the project's psrr_high_margin
+       and psrr_low_margin at 40 dB.
+   * - R5
+     - noise_high 21.9 pA at tt, 28% of it the bias NMOS mirror's 1/f noise
+       reaching the follower source through pbias.
+     - medium
+     - Bias mirror w 64 um and l 16 um with a 35 kohm cascode bias resistor,
+       lvt OTA mirror load, follower w 50 um and l 2 um. No filter on the
+       follower source's gate (C3). 16.5 pA at tt, 19.0 pA at ff_hot.
+     - ``noise`` row noise_high and the project's noise_high_margin at 20 pA,
+       split by device in the design notes.
+   * - R6
+     - td 9.81 ns at fs with high passives and 105 C against 10 ns, because
+       every delay stage's ramp moved in the same direction on an edge.
+     - low
+     - Each delay stage is two rc half-delays whose ramps move in opposite
+       directions. td is at most 8.67 ns at the crossings and 9.34 ns at the
+       corners (ss_cold).
+     - ``clkdrv`` rows at every corner, phase_delay_mismatch with 10 samples
+       at ss_cold and ff_cold, and the crossings run.
+
+Review of the repairs
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - A clamp at inn alone leaves about 57 us of settling after inn returns,
+       because vota pinned at vss leaves cf away from its final charge.
+     - high
+     - Not fixed as stated. No circuit outside dial_ota held vota off vss
+       without closing a second loop through cf, which latched in one variant
+       and oscillated at 350 kHz in another (design notes, section on the
+       overload clamp). vota still reaches 1.1 mV at ss_hot. The switched
+       clamp recovers in 79.4 us there, inside the 100 us row.
+     - ``overload`` row overload_recovery at ss_hot and ff_hot.
+   * - C2
+     - A clamp in the substrate leaks nanoamperes or misses the recovery.
+     - high
+     - lvt clamp in a p-well on vref inside a deep n-well, with a series switch
+       that keeps the diode off inn in normal operation. 2.36 pA at ff_hot.
+     - ``clamp`` row clamp_leakage with 4 mV across it in each direction, at
+       every corner.
+   * - C3
+     - A low-pass on the follower source's gate breaks the main bench.
+     - high
+     - No gate filter. The noise is cut at the bias mirror, the OTA load and
+       the follower.
+     - ``main`` rows main_typical and main_corners, ``noise`` rows.
+   * - C4
+     - A follower source of twice the length gives only 39.4 dB at ss_cold.
+     - medium
+     - Four times the length (l 4 um), 43.6 dB at ss_cold.
+     - ``psrr`` rows and the 40 dB margin rows.

@@ -27,38 +27,48 @@ source and n-well rest at the reference, so the pair's traps are cycled against
   clk --> dial_clkdrv                   |                     |
   ibias --> dial_bias ------------------+---------------------+
   rng --> range decoder inside dial_feedback
+  dial_clamp: inn to vref, closed only while vota sits near vss (overload)
 ```
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/dial.toml` on the
-schematics (no block is drawn or extracted yet), as the worst over the five
-corners of the specification and, where a row has samples, over its fixed-seed
-mismatch samples.
+Every figure below comes from one whole `signoff run signoff/dial.toml` on
+8 cores (24 min of wall time), as the worst over the five corners of the
+specification and, where a row has samples, over its fixed-seed mismatch
+samples. The input stage dial_inpair is simulated from its Magic extraction
+(capacitance only). The other blocks are simulated from their schematics, with
+junction areas and estimated wire loads, so every figure is marked "met on the
+schematic" by the sign-off, which names the extracted block in its notes.
 
 | Row | Figure | Limit | Worst | Where |
 |---|---|---|---|---|
-| main function, typical | main.gain_error_pct | at most 7 % | 4.01 % | tt |
-| main function, every corner | main.gain_error_pct | at most 25 % | 17.2 % | ff_cold |
-| (1) range ratio, 30 mismatch samples | ratio.ratio | 9.9 to 10.1 | 9.960 | ff_cold, sample 1 |
+| main function, typical | main.gain_error_pct | at most 7 % | 2.03 % | tt |
+| main function, every corner | main.gain_error_pct | at most 25 % | 15.6 % | ff_cold |
+| (1) range ratio, 30 mismatch samples | ratio.ratio | 9.9 to 10.1 | 9.946 | ff_cold, sample 14 |
 | (2) bandwidth, high range | bandwidth.bw_high_khz | at least 8 kHz | 10.18 kHz | ss_hot |
-| (2) bandwidth, low range | bandwidth.bw_low_khz | at least 80 kHz | 90.8 kHz | ss_hot |
+| (2) bandwidth, low range | bandwidth.bw_low_khz | at least 80 kHz | 90.9 kHz | ss_hot |
 | (3) phase margin, high range | loop.pm_high_deg | at least 50 deg | 108.6 deg | ff_hot |
-| (3) phase margin, low range | loop.pm_low_deg | at least 50 deg | 102.4 deg | ff_hot |
-| (4) input noise, 1 Hz to 10 kHz, high range | noise.in_high_pa | at most 50 pA | 23.9 pA | ff_hot |
-| (5) supply rejection at 100 kHz, high range | psrr.psrr_high_db | at least 30 dB | 33.8 dB | ss_cold |
-| (5) supply rejection at 100 kHz, low range | psrr.psrr_low_db | at least 30 dB | 34.1 dB | ss_cold |
-| (6) ripple, low range, 20 mismatch samples | ripple.ripple_low_mvpp | at most 3 mV pp | 2.05 mV pp | ff_cold, sample 18 |
-| (7) supply current | supply.idd_ua | at most 250 uA | 95.5 uA | tt |
+| (3) phase margin, low range | loop.pm_low_deg | at least 50 deg | 102.3 deg | ff_hot |
+| (4) input noise, 1 Hz to 10 kHz, high range | noise.in_high_pa | at most 50 pA | 19.0 pA | ff_hot |
+| (5) supply rejection at 100 kHz, high range | psrr.psrr_high_db | at least 30 dB | 43.5 dB | ss_hot |
+| (5) supply rejection at 100 kHz, low range | psrr.psrr_low_db | at least 30 dB | 44.5 dB | ss_hot |
+| (6) ripple, low range, 20 mismatch samples | ripple.ripple_low_mvpp | at most 3 mV pp | 1.32 mV pp | ff_cold, sample 2 |
+| (7) supply current | supply.idd_ua | at most 250 uA | 92.7 uA | tt |
 | noise model against the transistors | model.noise_agreement_db | at most 1 dB | not measured | the model is not built yet |
 | stretch: switched noise estimate | model.noise_switched_pa | at most 35 pA | not measured | the model is not built yet |
 
 The noise figure is an estimate from .noise in each static phase, weighted by the
 duty cycle. ngspice has no periodic noise analysis and its devices are silent in
-transient, so the noise of the clocked circuit is not simulated directly. The
-project's own rows (headroom, phase sequence, handover and range change) are met
-at every corner, except the overload recovery (115 us at ss_hot against 100 us),
-which stands in `signoff/pending` with the parts that are not built yet.
+transient, so the noise of the clocked circuit is not simulated directly.
+
+The project's own rows are met at every corner too. Among them: overload
+recovery 79.3 us at ss_hot (at most 100 us), the clamp's leakage into inn
+2.36 pA at ff_hot (at most 300 pA), noise at most 20 pA and supply rejection at
+least 40 dB as design margins, and the phase sequence with 10 mismatch samples
+at ss_cold and ff_cold (td from 3.09 to 9.78 ns against 3 to 10 ns).
+`signoff run signoff/dial_inpair.toml` judges the drawn input stage alone: zero
+DRC errors, an LVS match, and the pair offset difference within 4.2 mV over 30
+samples at each corner. What is not built yet stands in `signoff/pending`.
 
 ## Use
 
@@ -66,13 +76,17 @@ which stands in `signoff/pending` with the parts that are not built yet.
 |---|---|
 | `make main` | runs the main bench at the typical corner and prints its figures |
 | `make test` | runs the project's tests (the netlist rule check and its cases) |
+| `make layout` | draws dial_inpair in Magic into `build/gds/` |
 | `make signoff` | runs the whole sign-off of `signoff/dial.toml` |
+| `make crossings` | runs the short benches at the crossings of supply, temperature, process and passives in `sweeps/crossings.toml` (outside CI) |
+| `make transfer` | measures the transfer from pair offset difference to ripple (outside CI) |
+| `make layout-image` | remakes `doc/dial_inpair.png` from the built GDS |
 
 The project needs the `signoff` command, which is installed with the machine
 and judges every row of the specification from the project's benches (read
 `signoff help`). The last line of a `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`, which CI prints. ngspice 45, the sky130A PDK under
+listed in `signoff/pending`, which CI prints. ngspice 45, Magic, the sky130A PDK under
 `$PDK_ROOT`, Python 3.11 with NumPy and pytest are needed too. `.ci/run`
 installs what is missing from the package registries.
 
@@ -80,9 +94,11 @@ installs what is missing from the package registries.
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one hand-written SPICE subcircuit a block: the leaf cells dial_bias, dial_inpair, dial_clkdrv, dial_feedback and dial_filter, and the levels above dial_ota and dial |
+| `ip/` | one hand-written SPICE subcircuit a block: the leaf cells dial_bias, dial_inpair, dial_clkdrv, dial_feedback, dial_filter and dial_clamp, and the levels above dial_ota and dial |
+| `layout/` | the Magic script that draws dial_inpair, and the script that renders its image |
+| `sweeps/` | configurations that CI does not run: the crossings and the offset transfer |
 | `bench/` | plain ngspice testbenches, one for each family of figures, and the shared fixture |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the channel and of the drawn input stage, their locked limits and the pending list |
 | `tools/` | the netlist rule check |
-| `tests/` | tests of the check, with their cases in `tests/cases/` |
-| `doc/` | design review table and design notes |
+| `tests/` | tests of the check, with their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design review table, design notes and the layout image |
