@@ -119,6 +119,12 @@ the simulations added up to about 100 CPU-minutes. The main bench (231 us of
 simulated time) took 208 to 243 s at each corner, about 1.0 CPU-second for each
 simulated clock period. Each of the 100 ripple runs of 24 us took 40 to 49 s.
 
+With dial_inpair extracted, the overload clamp and the mismatch rows of the
+phase sequence, one whole ``signoff run signoff/dial.toml`` took 24.3 min of
+wall time and 188 CPU-minutes on 8 cores (SIGNOFF OPEN, model_agreement
+pending). That is close to the 200 CPU-minutes that keep a 2-core machine
+inside CI's two hours, so further rows with samples need that budget first.
+
 Handover without precharge
 --------------------------
 
@@ -728,3 +734,218 @@ Before the repair the same split at ff_hot gave rf 41%, bias NMOS mirror 25%
 (3.5 pA). Thermal noise of rf now takes two thirds at every corner. About half of
 the bias mirror's remaining share is its channel thermal noise, which more W*L
 does not remove.
+
+Crossings
+---------
+
+``make crossings`` runs the short benches of every block (headroom, clkdrv,
+feedback, handover, ratio, bandwidth, loop, noise, psrr, ripple and overload)
+once at 14 crossings that the five sign-off corners do not reach, with two
+mismatch samples for the rows that have samples. The corners are in
+sweeps/crossings.toml, which CI does not run: ff at 105 C and 1.62 V, ss at 0 C
+and 1.98 V, ss with low passives and ff with high passives at both
+temperatures, sf and fs at 105 C at both supplies, and sf and fs with high
+passives at 0 and 105 C (1.62 V). The table is the run's spec/table.md, made
+after the repairs above with dial_inpair extracted (19.6 min of wall time and
+150 CPU-minutes on 8 cores). The main bench was not run there.
+
+.. list-table:: Worst over the 14 crossing corners
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - range_ratio
+     - at least 9.9, at most 10.1
+     - 9.9743
+     - ss_cold_lowrc sample 2
+     - met
+   * - bandwidth_high
+     - at least 8 kHz
+     - 9.8484
+     - ff_hot_highrc
+     - met
+   * - bandwidth_low
+     - at least 80 kHz
+     - 88.416
+     - ff_hot_highrc
+     - met
+   * - phase_margin_high
+     - at least 50 deg
+     - 103.28
+     - ss_hot_lowrc
+     - met
+   * - phase_margin_low
+     - at least 50 deg
+     - 95.912
+     - ss_hot_lowrc
+     - met
+   * - noise_high
+     - at most 50 pA rms
+     - 19.39
+     - ss_hot_lowrc
+     - met
+   * - psrr_high
+     - at least 30 dB
+     - 43.216
+     - sf_cold_highrc
+     - met
+   * - psrr_low
+     - at least 30 dB
+     - 44.224
+     - sf_hot_highrc
+     - met
+   * - ripple_low
+     - at most 3 mV pp
+     - 1.4705
+     - ss_cold_lowrc sample 2
+     - met
+   * - pair_vsg
+     - at most 0.9 V
+     - 0.90443
+     - sf_cold_highrc
+     - missed
+   * - steering_drop
+     - at most 30 mV
+     - 11.649
+     - sf_hot_1v98
+     - met
+   * - tail_headroom
+     - at least 0.15 V
+     - 0.26011
+     - sf_cold_highrc
+     - met
+   * - first_stage_nodes
+     - at most 0.7 V
+     - 0.61295
+     - fs_cold_highrc
+     - met
+   * - idle_pair_leakage
+     - at most 20 nA
+     - 0.58582
+     - fs_hot_1v98
+     - met
+   * - ibias_pin_margin
+     - at least 0.4 V
+     - 0.52085
+     - fs_cold_highrc
+     - met
+   * - follower_source_headroom
+     - at least 0.3 V
+     - 0.46571
+     - sf_cold_highrc
+     - met
+   * - vota_floor
+     - at least 0.085 V
+     - 0.086451
+     - ff_hot_highrc
+     - met
+   * - second_stage_saturation
+     - at least 0 V
+     - 0.025076
+     - ff_hot_highrc
+     - met
+   * - reset_steering_overlap
+     - at most 0 ns
+     - 0
+     - ff_hot_1v62
+     - met
+   * - precharge_overlap
+     - at most 0 ns
+     - 0
+     - ff_hot_1v62
+     - met
+   * - tail_open
+     - at most 0 ns
+     - 0
+     - ff_hot_1v62
+     - met
+   * - phase_delay
+     - at least 3, at most 10 ns
+     - 3.8429
+     - ff_hot_1v62
+     - met
+   * - handover_dead_time
+     - at most 0 ns
+     - 0
+     - ff_hot_1v62
+     - met
+   * - range_change_open
+     - at most 0 ns
+     - 0
+     - ff_hot_1v62
+     - met
+   * - overload_recovery
+     - at most 100 us
+     - 90.733
+     - fs_cold_highrc
+     - met
+   * - phase_delay_mismatch
+     - at least 3, at most 10 ns
+     - 3.6398
+     - ff_hot_1v62 sample 2
+     - met
+   * - reset_steering_overlap_mismatch
+     - at most 0 ns
+     - 0.078052
+     - ss_hot_lowrc sample 2
+     - missed
+   * - precharge_overlap_mismatch
+     - at most 0 ns
+     - 0
+     - ff_hot_1v62 sample 1
+     - met
+   * - tail_open_mismatch
+     - at most 0 ns
+     - 0
+     - ff_hot_1v62 sample 1
+     - met
+   * - handover_dead_time_mismatch
+     - at most 0 ns
+     - 0
+     - ff_hot_1v62 sample 1
+     - met
+   * - rf_high
+     - at least 750, at most 1250 kohm
+     - 1210.8
+     - ff_hot_highrc
+     - met
+   * - rf_low
+     - at least 75, at most 125 kohm
+     - 121.08
+     - ff_hot_highrc
+     - met
+   * - psrr_high_margin
+     - at least 40 dB
+     - 43.216
+     - sf_cold_highrc
+     - met
+   * - psrr_low_margin
+     - at least 40 dB
+     - 44.224
+     - sf_hot_highrc
+     - met
+   * - noise_high_margin
+     - at most 20 pA rms
+     - 19.39
+     - ss_hot_lowrc
+     - met
+
+Two rows were missed and are not mended yet. Both are listed in
+signoff/pending.
+
+- pair_vsg reads 0.904 V at sf with high passives, 0 C and 1.62 V, against
+  0.9 V. The slow PMOS of that skew raises the pairs' source-gate voltage at
+  their 20 uA. The tail keeps 0.26 V of Vsd there (tail_headroom, at least
+  0.15 V), and no figure of the channel moved with it in this run.
+- reset_steering_overlap_mismatch reads 0.078 ns at ss with low passives,
+  105 C, mismatch sample 2: for 78 ps a reset and its own steering switch both
+  read as conducting. Sample 1 and all five sign-off corners with 10 samples
+  read zero. The case has not been traced to an edge of the clkdrv bench yet.
+
+The other figures held. The tightest were vota_floor at 0.0865 V against
+0.085 V and second_stage_saturation at 0.025 V (ff_hot_highrc), noise at
+19.4 pA against the 20 pA margin row (ss_hot_lowrc), overload recovery at
+90.7 us (fs_cold_highrc), and bandwidth at 9.85 and 88.4 kHz (ff_hot_highrc).
