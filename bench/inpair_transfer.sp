@@ -70,23 +70,23 @@ xsb csb tail_b_n tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 
 vshift inp_shift inp 0
 
 * pair a, source and well on csa, two w=200 units each side for 140 um2
-xap1 dp inp_shift csa csa sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
-xap2 dp inp_shift csa csa sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
-xan1 dn inn csa csa sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
-xan2 dn inn csa csa sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
+xap1 dp inp_shift csa csa sky130_fd_pr__pfet_01v8 w=200 l=0.3 ad=58 as=58 pd=400.58 ps=400.58
+xap2 dp inp_shift csa csa sky130_fd_pr__pfet_01v8 w=200 l=0.3 ad=58 as=58 pd=400.58 ps=400.58
+xan1 dn inn csa csa sky130_fd_pr__pfet_01v8 w=200 l=0.3 ad=58 as=58 pd=400.58 ps=400.58
+xan2 dn inn csa csa sky130_fd_pr__pfet_01v8 w=200 l=0.3 ad=58 as=58 pd=400.58 ps=400.58
 
 * pair b, identical, source and well on csb
-xbp1 dp inp csb csb sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
-xbp2 dp inp csb csb sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
-xbn1 dn inn csb csb sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
-xbn2 dn inn csb csb sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
+xbp1 dp inp csb csb sky130_fd_pr__pfet_01v8 w=200 l=0.3 ad=58 as=58 pd=400.58 ps=400.58
+xbp2 dp inp csb csb sky130_fd_pr__pfet_01v8 w=200 l=0.3 ad=58 as=58 pd=400.58 ps=400.58
+xbn1 dn inn csb csb sky130_fd_pr__pfet_01v8 w=200 l=0.3 ad=58 as=58 pd=400.58 ps=400.58
+xbn2 dn inn csb csb sky130_fd_pr__pfet_01v8 w=200 l=0.3 ad=58 as=58 pd=400.58 ps=400.58
 
 * reset switches to vref
 xra csa rst_a vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrb csb rst_b vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica of the active source, one pair unit at the pair's current density
-xrep vss vref vrep vrep sky130_fd_pr__pfet_01v8 w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
+xrep vss vref vrep vrep sky130_fd_pr__pfet_01v8 w=200 l=0.3 ad=58 as=58 pd=400.58 ps=400.58
 xrs1 vrep pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrs2 vrep pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 

@@ -209,7 +209,7 @@ foreach {cy units} $rows {
         lassign $unit pair drain gate
         set name pair_[incr index]
         set source cs$pair
-        device pfet_01v8 $name $cx $cy 25 0.35 8
+        device pfet_01v8 $name $cx $cy 25 0.3 8
         gates $name
         strap $name [expr {$cy + 8.3}] 0 1
         strap $name [expr {$cy - 8.3}] 0 1
@@ -230,7 +230,7 @@ foreach {cy units} $rows {
     # dummies, every terminal on vdd
     foreach cx [list -$dummy_x $dummy_x] {
         set name dummy_[incr index]
-        device pfet_01v8 $name $cx $cy 25 0.35 2
+        device pfet_01v8 $name $cx $cy 25 0.3 2
         gates $name
         strap $name $cy 0 1 [list [column $name 1]]
         via1 [column $name 1] $cy
@@ -352,7 +352,7 @@ foreach sign {-1 1} pair {a b} {
 # replica, its two sources and the reservoir on the axis
 
 set rep_y -53.0
-device pfet_01v8 replica 0 $rep_y 25 0.35 8
+device pfet_01v8 replica 0 $rep_y 25 0.3 8
 gates replica
 strap replica [expr {$rep_y + 8.3}] 0 1
 strap replica [expr {$rep_y - 8.3}] 0 1
