@@ -1,4 +1,4 @@
-.PHONY: main test netlists signoff crossings layout layout-image transfer
+.PHONY: main test netlists signoff crossings runts layout layout-image transfer
 
 main:
 	signoff sim signoff/dial.toml main --corner tt
@@ -19,6 +19,12 @@ CROSSING_BENCHES = headroom clkdrv feedback handover ratio bandwidth loop noise 
 
 crossings:
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 --out build/crossings
+
+# the clock driver's interlock against runts of every width from 3 to 12 ns,
+# at the crossing where a runt's end met its start on the next tap and at
+# the longest and shortest phase delays
+runts:
+	signoff sim sweeps/runts.toml runts --corner ss_hot_lowrc,ss_cold,ff_cold --samples 2 --out build/runts
 
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot

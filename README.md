@@ -79,6 +79,7 @@ samples at each corner. What is not built yet stands in `signoff/pending`.
 | `make layout` | draws dial_inpair in Magic into `build/gds/` |
 | `make signoff` | runs the whole sign-off of `signoff/dial.toml` |
 | `make crossings` | runs the short benches at the crossings of supply, temperature, process and passives in `sweeps/crossings.toml` (outside CI) |
+| `make runts` | runs the clock driver's interlock against runts of every width from 3 to 12 ns in `sweeps/runts.toml` (outside CI) |
 | `make transfer` | measures the transfer from pair offset difference to ripple (outside CI) |
 | `make layout-image` | remakes `doc/dial_inpair.png` from the built GDS |
 
@@ -96,7 +97,7 @@ installs what is missing from the package registries.
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block: the leaf cells dial_bias, dial_inpair, dial_clkdrv, dial_feedback, dial_filter and dial_clamp, and the levels above dial_ota and dial |
 | `layout/` | the Magic script that draws dial_inpair, and the script that renders its image |
-| `sweeps/` | configurations that CI does not run: the crossings and the offset transfer |
+| `sweeps/` | configurations that CI does not run: the crossings, the runt sweep and the offset transfer |
 | `bench/` | plain ngspice testbenches, one for each family of figures, and the shared fixture |
 | `signoff/` | the sign-off configurations of the channel and of the drawn input stage, their locked limits and the pending list |
 | `tools/` | the netlist rule check |
