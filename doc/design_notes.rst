@@ -316,7 +316,7 @@ Pair array
 ~~~~~~~~~~
 
 Each pair device is two units of pfet_01v8 with 8 fingers of w 25 um and l
-0.35 um (200 um a unit). Every unit comes from the same generator call, has the
+0.3 um (200 um a unit; l 0.35 um until the crossings run, see below). Every unit comes from the same generator call, has the
 same orientation and sits in its own n-well inside its own guard ring, which is
 strapped to the unit's source bars. The eight units form two rows of four with a
 two-finger dummy at each row end (every terminal of a dummy on vdd).
@@ -745,11 +745,97 @@ mismatch samples for the rows that have samples. The corners are in
 sweeps/crossings.toml, which CI does not run: ff at 105 C and 1.62 V, ss at 0 C
 and 1.98 V, ss with low passives and ff with high passives at both
 temperatures, sf and fs at 105 C at both supplies, and sf and fs with high
-passives at 0 and 105 C (1.62 V). The table is the run's spec/table.md, made
-after the repairs above with dial_inpair extracted (19.6 min of wall time and
-150 CPU-minutes on 8 cores). The main bench was not run there.
+passives at 0 and 105 C (1.62 V). The main bench is not run there.
 
-.. list-table:: Worst over the 14 crossing corners
+The first run, after the repairs above with dial_inpair extracted (19.6 min of
+wall time and 150 CPU-minutes on 8 cores), missed two rows: pair_vsg at 0.904 V
+(sf_cold_highrc) and reset_steering_overlap_mismatch at 0.078 ns (ss_hot_lowrc,
+sample 2). Every other row was met. The two repairs follow, and then the table
+of the run that was made after both (19.4 min of wall time and 150
+CPU-minutes), which meets every row.
+
+Pair source-gate voltage at the slow PMOS skew
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first crossings run read pair_vsg at 0.904 V against 0.9 V at sf with high
+passives, 0 C and 1.62 V (``signoff sim sweeps/crossings.toml headroom --corner
+sf_cold_highrc``). In the kit's sf skew the threshold parameter of pfet_01v8
+moves by -0.037 V against -0.010 V in ss, so the pairs' slowest corner is sf and
+not ss_cold, where the last whole sign-off run read 0.874 V. The tail kept
+0.26 V of Vsd there, so nothing else failed, but the pairs had no margin left.
+
+The pair units, their dummies and the replica went from l 0.35 um to l 0.3 um at
+the same width, which is below the 0.35 to 0.5 um that the architecture gives
+for the pairs. The same bench then reads 0.878 V on the schematic of the input
+stage and 0.877 V with it extracted (crossings run below). Each unit's gate area
+falls from 70 to 60 um2, the pairs' 1/f noise rises by the same ratio, and
+``signoff run signoff/dial_inpair.toml`` gives a pair offset difference of
+sigma 1.05 mV over 30 samples at each corner, at worst 2.51 mV (ss_cold,
+sample 9), against 1.01 mV and 2.10 mV before and the row's 4.2 mV. The layout
+keeps its outline (14,533 um2), its DRC and its LVS match. Wider units would
+have bought 21 mV only for twice the gate area on inn, and a smaller tail
+current would have cost the first stage's gm.
+
+Interlock against a runt as long as a phase delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first crossings run read reset_steering_overlap_mismatch at 0.078 ns at ss
+with low passives and 105 C, sample 2. A copy of that run's deck with the
+switch gates written out placed it at the clkdrv bench's 5 ns low runt. The
+runt's end reached tap 0 just as its start reached tap 1, so pair a's reset
+request (taps 0 and 3) and its steering request came within about 0.1 ns of
+each other. Each gate waits for the other's output to be sensed off, but both
+started before either was sensed on: the tail sensor, a pfet_01v8 of threshold
+near 0.5 V, read the steering switch as on only once tail_a_n was well below
+1.1 V, and by then the reset had passed 0.25 vdd. The two then fought for about
+0.3 ns, the reset won, and for 78 ps both read as conducting by the bench's
+thresholds (reset gate above 0.25 vdd, steering gate below 0.75 vdd).
+
+``make runts`` (sweeps/runts.toml, bench/clkdrv_runts.sp) repeats the case for
+one runt of each polarity at every width from 3 to 12 ns in 0.05 ns steps, with
+two mismatch samples, because the bench's four runt widths only meet the race
+where a sample's delay happens to match one of them.
+
+.. list-table:: Runt sweep, reset and steering of one pair conducting together
+   :header-rows: 1
+
+   * - Circuit
+     - Corners
+     - Runs with overlap
+     - Worst
+   * - before (a checkout of the earlier commit with the sweep's two files
+       copied in)
+     - ss_hot_lowrc
+     - 6 of 362
+     - 0.083 ns at 5.9 ns, sample 1
+   * - attempt 1: tail sensors on pfet_01v8_lvt (w 2 um, l 0.35 um)
+     - ss_hot_lowrc
+     - 2 of 362
+     - 0.057 ns at 6.0 ns, sample 2
+   * - attempt 2: also the reset pull-up stacks at w 1 um in place of 3 um
+     - ss_hot_lowrc, ss_cold, ff_cold
+     - 0 of 1086
+     - 0 ns
+
+Attempt 1 read zero on the clkdrv bench at the failing sample, but the sweep
+still found the race. A trace of the 6.0 ns case showed the lvt sensor's output
+reaching only 0.19 V while tail_b_n dipped to 1.0 V: it drives four gates and is
+slower than the reset's rise. Attempt 2 weakens the four series PMOS that pull
+each reset gate up to a third of their width, so the reset rises more slowly and
+the sensor pulls it back before it reaches 0.25 vdd. The reset's turn-off
+(four NMOS in parallel) is unchanged, so break-before-make at the normal edges
+keeps its order. td at the five corners runs from 3.38 to 9.36 ns
+(``clkdrv``), against 3.47 to 9.34 ns before. The precharge
+overlap was zero in all three sweeps. The whole sweep took 837 s of wall time
+and 108 CPU-minutes on 8 cores. The three overlap rows with samples now also run
+at ss_hot.
+
+Run after both repairs
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table is that run's spec/table.md, with dial_inpair extracted.
+
+.. list-table:: Worst over the 14 crossing corners, after both repairs
    :header-rows: 1
 
    * - Row
@@ -759,72 +845,72 @@ after the repairs above with dial_inpair extracted (19.6 min of wall time and
      - Status
    * - range_ratio
      - at least 9.9, at most 10.1
-     - 9.9743
-     - ss_cold_lowrc sample 2
+     - 9.981
+     - ss_cold_lowrc sample 1
      - met
    * - bandwidth_high
      - at least 8 kHz
-     - 9.8484
+     - 9.8441
      - ff_hot_highrc
      - met
    * - bandwidth_low
      - at least 80 kHz
-     - 88.416
+     - 88.34
      - ff_hot_highrc
      - met
    * - phase_margin_high
      - at least 50 deg
-     - 103.28
+     - 103.39
      - ss_hot_lowrc
      - met
    * - phase_margin_low
      - at least 50 deg
-     - 95.912
+     - 96.069
      - ss_hot_lowrc
      - met
    * - noise_high
      - at most 50 pA rms
-     - 19.39
+     - 19.41
      - ss_hot_lowrc
      - met
    * - psrr_high
      - at least 30 dB
-     - 43.216
+     - 43.064
      - sf_cold_highrc
      - met
    * - psrr_low
      - at least 30 dB
-     - 44.224
-     - sf_hot_highrc
+     - 44.136
+     - sf_cold_highrc
      - met
    * - ripple_low
      - at most 3 mV pp
-     - 1.4705
-     - ss_cold_lowrc sample 2
+     - 1.4695
+     - ss_cold_lowrc sample 1
      - met
    * - pair_vsg
      - at most 0.9 V
-     - 0.90443
+     - 0.87673
      - sf_cold_highrc
-     - missed
+     - met
    * - steering_drop
      - at most 30 mV
-     - 11.649
+     - 12.54
      - sf_hot_1v98
      - met
    * - tail_headroom
      - at least 0.15 V
-     - 0.26011
+     - 0.28752
      - sf_cold_highrc
      - met
    * - first_stage_nodes
      - at most 0.7 V
-     - 0.61295
+     - 0.61293
      - fs_cold_highrc
      - met
    * - idle_pair_leakage
      - at most 20 nA
-     - 0.58582
+     - 1.448
      - fs_hot_1v98
      - met
    * - ibias_pin_margin
@@ -834,17 +920,17 @@ after the repairs above with dial_inpair extracted (19.6 min of wall time and
      - met
    * - follower_source_headroom
      - at least 0.3 V
-     - 0.46571
+     - 0.4654
      - sf_cold_highrc
      - met
    * - vota_floor
      - at least 0.085 V
-     - 0.086451
+     - 0.086695
      - ff_hot_highrc
      - met
    * - second_stage_saturation
      - at least 0 V
-     - 0.025076
+     - 0.025325
      - ff_hot_highrc
      - met
    * - reset_steering_overlap
@@ -864,7 +950,7 @@ after the repairs above with dial_inpair extracted (19.6 min of wall time and
      - met
    * - phase_delay
      - at least 3, at most 10 ns
-     - 3.8429
+     - 3.8467
      - ff_hot_1v62
      - met
    * - handover_dead_time
@@ -879,19 +965,19 @@ after the repairs above with dial_inpair extracted (19.6 min of wall time and
      - met
    * - overload_recovery
      - at most 100 us
-     - 90.733
+     - 90.603
      - fs_cold_highrc
      - met
    * - phase_delay_mismatch
      - at least 3, at most 10 ns
-     - 3.6398
+     - 3.601
      - ff_hot_1v62 sample 2
      - met
    * - reset_steering_overlap_mismatch
      - at most 0 ns
-     - 0.078052
-     - ss_hot_lowrc sample 2
-     - missed
+     - 0
+     - ff_hot_1v62 sample 1
+     - met
    * - precharge_overlap_mismatch
      - at most 0 ns
      - 0
@@ -919,33 +1005,24 @@ after the repairs above with dial_inpair extracted (19.6 min of wall time and
      - met
    * - psrr_high_margin
      - at least 40 dB
-     - 43.216
+     - 43.064
      - sf_cold_highrc
      - met
    * - psrr_low_margin
      - at least 40 dB
-     - 44.224
-     - sf_hot_highrc
+     - 44.136
+     - sf_cold_highrc
      - met
    * - noise_high_margin
      - at most 20 pA rms
-     - 19.39
+     - 19.41
      - ss_hot_lowrc
      - met
 
-Two rows were missed and are not mended yet. Both are listed in
-signoff/pending.
-
-- pair_vsg reads 0.904 V at sf with high passives, 0 C and 1.62 V, against
-  0.9 V. The slow PMOS of that skew raises the pairs' source-gate voltage at
-  their 20 uA. The tail keeps 0.26 V of Vsd there (tail_headroom, at least
-  0.15 V), and no figure of the channel moved with it in this run.
-- reset_steering_overlap_mismatch reads 0.078 ns at ss with low passives,
-  105 C, mismatch sample 2: for 78 ps a reset and its own steering switch both
-  read as conducting. Sample 1 and all five sign-off corners with 10 samples
-  read zero. The case has not been traced to an edge of the clkdrv bench yet.
-
-The other figures held. The tightest were vota_floor at 0.0865 V against
-0.085 V and second_stage_saturation at 0.025 V (ff_hot_highrc), noise at
-19.4 pA against the 20 pA margin row (ss_hot_lowrc), overload recovery at
-90.7 us (fs_cold_highrc), and bandwidth at 9.85 and 88.4 kHz (ff_hot_highrc).
+The tightest figures were vota_floor at 0.0867 V against 0.085 V and
+second_stage_saturation at 0.025 V (ff_hot_highrc), noise at 19.4 pA against
+the 20 pA margin row (ss_hot_lowrc), overload recovery at 90.6 us
+(fs_cold_highrc), and bandwidth at 9.84 and 88.3 kHz (ff_hot_highrc). Against
+the first run, pair_vsg fell from 0.904 V to 0.877 V, the idle-pair leakage at
+fs_hot_1v98 rose from 0.59 nA to 1.45 nA (at most 20 nA), and the noise moved by
+0.02 pA.

@@ -24,7 +24,9 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
      - high
      - Short, wide pairs (w 400 um, l 0.35 um, in two units) in weak to
        moderate inversion on a 20 uA lvt tail. Active pair at 0.875 V,
-       steering switch 5.8 mV, tail 0.29 V at ss_cold.
+       steering switch 5.8 mV, tail 0.29 V at ss_cold. The crossings run
+       found 0.904 V at sf, 0 C, 1.62 V, so the pairs are now l 0.3 um
+       (0.877 V there; design notes, pair source-gate voltage).
      - ``headroom`` rows pair_vsg, steering_drop, tail_headroom at every
        corner.
    * - DR2
