@@ -125,6 +125,16 @@ wall time and 188 CPU-minutes on 8 cores (SIGNOFF OPEN, model_agreement
 pending). That is close to the 200 CPU-minutes that keep a 2-core machine
 inside CI's two hours, so further rows with samples need that budget first.
 
+After the crossing repairs (pairs at l 0.3 um, the reset and steering race, and
+the overlap rows also at ss_hot), ``.ci/run`` on a clean clone of commit 59cd95f
+with an empty HOME took 1494 s (24.9 min) of wall time and 193 CPU-minutes on
+8 cores: the tests, the layout, ``signoff run signoff/dial.toml`` (spec 1421 s,
+SIGNOFF OPEN with only the model rows pending) and ``signoff run
+signoff/dial_inpair.toml`` (SIGNOFF PASS). Every row held. The worst ripple of
+the low range rose from 1.32 mV pp (ff_cold, sample 2) to 1.56 mV pp (ff_cold,
+sample 14) against 3 mV; which of the two circuit repairs moved it was not
+separated by a run.
+
 Handover without precharge
 --------------------------
 

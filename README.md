@@ -32,8 +32,8 @@ source and n-well rest at the reference, so the pair's traps are cycled against
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/dial.toml` on
-8 cores (24 min of wall time), as the worst over the five corners of the
+Every figure below comes from the `signoff run signoff/dial.toml` of one `.ci/run`
+on a clean clone of commit 59cd95f, on 8 cores, as the worst over the five corners of the
 specification and, where a row has samples, over its fixed-seed mismatch
 samples. The input stage dial_inpair is simulated from its Magic extraction
 (capacitance only). The other blocks are simulated from their schematics, with
@@ -42,18 +42,18 @@ schematic" by the sign-off, which names the extracted block in its notes.
 
 | Row | Figure | Limit | Worst | Where |
 |---|---|---|---|---|
-| main function, typical | main.gain_error_pct | at most 7 % | 2.03 % | tt |
+| main function, typical | main.gain_error_pct | at most 7 % | 2.01 % | tt |
 | main function, every corner | main.gain_error_pct | at most 25 % | 15.6 % | ff_cold |
-| (1) range ratio, 30 mismatch samples | ratio.ratio | 9.9 to 10.1 | 9.946 | ff_cold, sample 14 |
+| (1) range ratio, 30 mismatch samples | ratio.ratio | 9.9 to 10.1 | 9.973 | ff_cold, sample 28 |
 | (2) bandwidth, high range | bandwidth.bw_high_khz | at least 8 kHz | 10.18 kHz | ss_hot |
-| (2) bandwidth, low range | bandwidth.bw_low_khz | at least 80 kHz | 90.9 kHz | ss_hot |
-| (3) phase margin, high range | loop.pm_high_deg | at least 50 deg | 108.6 deg | ff_hot |
-| (3) phase margin, low range | loop.pm_low_deg | at least 50 deg | 102.3 deg | ff_hot |
+| (2) bandwidth, low range | bandwidth.bw_low_khz | at least 80 kHz | 90.8 kHz | ss_hot |
+| (3) phase margin, high range | loop.pm_high_deg | at least 50 deg | 108.7 deg | ff_hot |
+| (3) phase margin, low range | loop.pm_low_deg | at least 50 deg | 102.4 deg | ff_hot |
 | (4) input noise, 1 Hz to 10 kHz, high range | noise.in_high_pa | at most 50 pA | 19.0 pA | ff_hot |
-| (5) supply rejection at 100 kHz, high range | psrr.psrr_high_db | at least 30 dB | 43.5 dB | ss_hot |
-| (5) supply rejection at 100 kHz, low range | psrr.psrr_low_db | at least 30 dB | 44.5 dB | ss_hot |
-| (6) ripple, low range, 20 mismatch samples | ripple.ripple_low_mvpp | at most 3 mV pp | 1.32 mV pp | ff_cold, sample 2 |
-| (7) supply current | supply.idd_ua | at most 250 uA | 92.7 uA | tt |
+| (5) supply rejection at 100 kHz, high range | psrr.psrr_high_db | at least 30 dB | 43.4 dB | ss_hot |
+| (5) supply rejection at 100 kHz, low range | psrr.psrr_low_db | at least 30 dB | 44.4 dB | ss_hot |
+| (6) ripple, low range, 20 mismatch samples | ripple.ripple_low_mvpp | at most 3 mV pp | 1.56 mV pp | ff_cold, sample 14 |
+| (7) supply current | supply.idd_ua | at most 250 uA | 92.8 uA | tt |
 | noise model against the transistors | model.noise_agreement_db | at most 1 dB | not measured | the model is not built yet |
 | stretch: switched noise estimate | model.noise_switched_pa | at most 35 pA | not measured | the model is not built yet |
 
@@ -65,7 +65,8 @@ The project's own rows are met at every corner too. Among them: overload
 recovery 79.3 us at ss_hot (at most 100 us), the clamp's leakage into inn
 2.36 pA at ff_hot (at most 300 pA), noise at most 20 pA and supply rejection at
 least 40 dB as design margins, and the phase sequence with 10 mismatch samples
-at ss_cold and ff_cold (td from 3.09 to 9.78 ns against 3 to 10 ns).
+at ss_cold and ff_cold (td from 3.22 to 9.78 ns against 3 to 10 ns, and no
+overlap of a reset with its steering switch at ss_cold, ss_hot and ff_cold).
 `signoff run signoff/dial_inpair.toml` judges the drawn input stage alone: zero
 DRC errors, an LVS match, and the pair offset difference within 4.2 mV over 30
 samples at each corner. What is not built yet stands in `signoff/pending`.
