@@ -132,8 +132,11 @@ with an empty HOME took 1494 s (24.9 min) of wall time and 193 CPU-minutes on
 SIGNOFF OPEN with only the model rows pending) and ``signoff run
 signoff/dial_inpair.toml`` (SIGNOFF PASS). Every row held. The worst ripple of
 the low range rose from 1.32 mV pp (ff_cold, sample 2) to 1.56 mV pp (ff_cold,
-sample 14) against 3 mV; which of the two circuit repairs moved it was not
-separated by a run.
+sample 14) against 3 mV. In the ``make transfer`` run above the ripple
+without mismatch fell at ff_cold (0.580 to 0.560 mV pp), at tt and at ff_hot,
+and rose by at most 0.023 mV pp at the slow corners, so the rise at ff_cold is
+in the part that mismatch makes. The shorter pairs' larger offset difference is
+the likely cause, but no run separated the two circuit repairs.
 
 Handover without precharge
 --------------------------
@@ -398,6 +401,18 @@ a schematic copy of the input stage, and the ripple of the extracted channel
 with no mismatch (``ripple``, no samples). The transfer is the slope of the
 ripple between offsets of 4 and 8 mV of either sign, the worse of the two.
 
+The limit was set from the run with the pairs at l 0.35 um. The worse glitch of
+the two columns was then 0.709 mV and the worst transfer 0.543 mV pp per mV,
+both at ff_cold, so the row's limit is (3 - 0.709) / 0.543 = 4.2 mV of either
+sign. The peak-to-peak of a sum is at most the sum of the parts, so a pair
+difference inside the limit keeps the ripple under 3 mV pp at every corner.
+
+The table is the run made again after the pairs went to l 0.3 um and the reset
+pull-ups were weakened (``make transfer``, 811 s of wall time and 23
+CPU-minutes). Its worst glitch is 0.586 mV and its worst transfer 0.537 mV pp
+per mV, both at ff_cold, which would allow (3 - 0.586) / 0.537 = 4.5 mV. The row
+keeps the tighter 4.2 mV.
+
 .. list-table::
    :header-rows: 1
 
@@ -408,40 +423,35 @@ ripple between offsets of 4 and 8 mV of either sign, the worse of the two.
      - Ripple at -4 / -8 mV (mV pp)
      - Transfer (mV pp per mV)
    * - tt
-     - 0.457
-     - 0.556
-     - 2.053 / 3.570
-     - 2.055 / 3.583
+     - 0.431
+     - 0.467
+     - 1.928 / 3.447
+     - 1.938 / 3.468
      - 0.382
    * - ss_cold
-     - 0.521
-     - 0.653
-     - 1.756 / 2.911
-     - 1.777 / 2.939
-     - 0.290
+     - 0.544
+     - 0.601
+     - 1.648 / 2.799
+     - 1.683 / 2.838
+     - 0.289
    * - ss_hot
-     - 0.370
-     - 0.427
-     - 1.461 / 2.545
-     - 1.496 / 2.557
-     - 0.271
+     - 0.376
+     - 0.360
+     - 1.394 / 2.488
+     - 1.424 / 2.511
+     - 0.274
    * - ff_cold
-     - 0.580
-     - 0.709
-     - 2.813 / 4.959
-     - 2.824 / 4.996
-     - 0.543
+     - 0.560
+     - 0.586
+     - 2.636 / 4.769
+     - 2.645 / 4.791
+     - 0.537
    * - ff_hot
-     - 0.405
-     - 0.422
-     - 2.323 / 4.309
-     - 2.336 / 4.337
-     - 0.500
-
-The worse glitch of the two columns is 0.709 mV and the worst transfer 0.543 mV
-pp per mV, both at ff_cold, so the row's limit is (3 - 0.709) / 0.543 = 4.2 mV
-of either sign. The peak-to-peak of a sum is at most the sum of the parts, so a
-pair difference inside the limit keeps the ripple under 3 mV pp at every corner.
+     - 0.305
+     - 0.310
+     - 2.207 / 4.188
+     - 2.219 / 4.208
+     - 0.497
 
 Channel with the extracted input stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
