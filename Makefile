@@ -20,7 +20,7 @@ CROSSING_BENCHES = headroom clkdrv feedback handover ratio bandwidth loop noise 
 crossings:
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 --out build/crossings
 
-# the clock driver's interlock against runts of every width from 3 to 12 ns,
+# the clock driver's interlock against runts of every width from 3 to 11.95 ns,
 # at the crossing where a runt's end met its start on the next tap and at
 # the longest and shortest phase delays
 runts:

@@ -812,16 +812,24 @@ near 0.5 V, read the steering switch as on only once tail_a_n was well below
 thresholds (reset gate above 0.25 vdd, steering gate below 0.75 vdd).
 
 ``make runts`` (sweeps/runts.toml, bench/clkdrv_runts.sp) repeats the case for
-one runt of each polarity at every width from 3 to 12 ns in 0.05 ns steps, with
-two mismatch samples, because the bench's four runt widths only meet the race
-where a sample's delay happens to match one of them.
+one runt of each polarity at every width from 3 to 11.95 ns in 0.05 ns steps,
+with two mismatch samples, because the bench's four runt widths only meet the
+race where a sample's delay happens to match one of them. Each run takes ten
+widths. The first two rows of the table below were made with an earlier form of
+the bench that took one width a run, from 3 to 12 ns; on the earlier circuit
+the present form gives the same figures for the widths 5.5 to 5.95 ns, the only
+ones run both ways.
+
+The sweep's first run was judged "not measured": it printed only the overlap,
+which was zero in both samples, so nothing showed that mismatch acted. The
+bench now also prints the steering delay after the normal clk fall.
 
 .. list-table:: Runt sweep, reset and steering of one pair conducting together
    :header-rows: 1
 
    * - Circuit
      - Corners
-     - Runs with overlap
+     - Cases with overlap (width and sample)
      - Worst
    * - before (a checkout of the earlier commit with the sweep's two files
        copied in)
@@ -834,7 +842,7 @@ where a sample's delay happens to match one of them.
      - 0.057 ns at 6.0 ns, sample 2
    * - attempt 2: also the reset pull-up stacks at w 1 um in place of 3 um
      - ss_hot_lowrc, ss_cold, ff_cold
-     - 0 of 1086
+     - 0 of 1080
      - 0 ns
 
 Attempt 1 read zero on the clkdrv bench at the failing sample, but the sweep
@@ -846,8 +854,8 @@ the sensor pulls it back before it reaches 0.25 vdd. The reset's turn-off
 (four NMOS in parallel) is unchanged, so break-before-make at the normal edges
 keeps its order. td at the five corners runs from 3.38 to 9.36 ns
 (``clkdrv``), against 3.47 to 9.34 ns before. The precharge
-overlap was zero in all three sweeps. The whole sweep took 837 s of wall time
-and 108 CPU-minutes on 8 cores. The three overlap rows with samples now also run
+overlap was zero in all three sweeps. The sweep of the last row took 788 s of
+wall time and 100 CPU-minutes on 8 cores. The three overlap rows with samples now also run
 at ss_hot.
 
 Run after both repairs

@@ -80,7 +80,7 @@ samples at each corner. What is not built yet stands in `signoff/pending`.
 | `make layout` | draws dial_inpair in Magic into `build/gds/` |
 | `make signoff` | runs the whole sign-off of `signoff/dial.toml` |
 | `make crossings` | runs the short benches at the crossings of supply, temperature, process and passives in `sweeps/crossings.toml` (outside CI) |
-| `make runts` | runs the clock driver's interlock against runts of every width from 3 to 12 ns in `sweeps/runts.toml` (outside CI) |
+| `make runts` | runs the clock driver's interlock against runts of every width from 3 to 11.95 ns in `sweeps/runts.toml` (outside CI) |
 | `make transfer` | measures the transfer from pair offset difference to ripple (outside CI) |
 | `make layout-image` | remakes `doc/dial_inpair.png` from the built GDS |
 
