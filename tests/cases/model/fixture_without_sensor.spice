@@ -1,0 +1,1 @@
+cl out 0 2p
