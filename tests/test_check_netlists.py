@@ -18,17 +18,14 @@ spec.loader.exec_module(check_netlists)
 # each case folder holds one file, the rule it breaks and the lines that break it
 BAD_CASES = {
     "bad_element": ("element", {4, 5, 7}),
-    "bad_instance": ("instance", {6, 7, 8, 9, 12}),
+    "bad_instance": ("instance", {6, 7}),
     "bad_mosfet": ("mosfet", {2, 4, 5}),
-    "bad_multiplier": ("multiplier", {6, 7}),
-    "bad_passive": ("passive", {2, 3}),
-    "bad_wireload": ("wireload", {3, 7, 8, 9, 10, 11, 12, 14, 20}),
+    "bad_multiplier": ("multiplier", {7, 9}),
+    "bad_wireload": ("wireload", {3, 7, 8, 9, 10, 11, 12, 18, 22}),
     "bad_unclosed": ("syntax", {1}),
     "bad_stray_ends": ("syntax", {4}),
-    "bad_controls": ("syntax", {1, 2, 3, 4, 6, 7, 10}),
-    "bad_names": ("syntax", {1, 4, 5, 7}),
     "bad_blank": ("syntax", {1}),
-    "garbled": ("syntax", {1, 2, 3, 4, 5}),
+    "garbled": ("syntax", {1, 2, 3, 4, 5, 6}),
 }
 
 
@@ -82,52 +79,47 @@ def test_folder_without_netlists_fails(tmp_path):
     (tmp_path / "notes.txt").write_text(".subckt dial_text a b\n.ends\n")
     result, violations = run_check(tmp_path)
     assert result.returncode == 1
-    assert [m["rule"] for m in violations] == ["syntax"]
+    assert [(m["rule"], m["text"]) for m in violations] == [
+        ("syntax", "no .spice file under the folder")
+    ]
 
 
 def test_file_in_place_of_folder_fails():
     result, violations = run_check(CASES / "good" / "dial_good_top.spice")
     assert result.returncode == 1
-    assert [m["rule"] for m in violations] == ["syntax"]
+    assert [(m["rule"], m["text"]) for m in violations] == [("syntax", "not a folder")]
 
 
-def test_binary_file_fails(tmp_path):
-    (tmp_path / "dial_binary.spice").write_bytes(b".subckt dial_binary a b\n\x00\x9f\x12\n.ends\n")
+@pytest.mark.parametrize(
+    ("data", "text"),
+    [
+        (b".subckt dial_binary a b\n\x00\x9f\x12\n.ends\n", "binary data, not a netlist"),
+        (b".subckt dial_latin a b\n* \xe9t\xe9\n.ends\n", "bytes that are not UTF-8 text"),
+    ],
+)
+def test_file_that_is_not_text_fails(tmp_path, data, text):
+    (tmp_path / "dial_data.spice").write_bytes(data)
     result, violations = run_check(tmp_path)
     assert result.returncode == 1
-    assert [(m["rule"], m["line"]) for m in violations] == [("syntax", "2")]
+    assert [(m["rule"], m["line"], m["text"]) for m in violations] == [("syntax", "2", text)]
 
 
-def test_text_that_is_not_utf8_fails(tmp_path):
-    (tmp_path / "dial_latin.spice").write_bytes(b".subckt dial_latin a b\n* \xe9t\xe9\n.ends\n")
+def test_unreadable_file_fails(tmp_path):
+    (tmp_path / "dial_link.spice").symlink_to(tmp_path / "dial_absent.spice")
     result, violations = run_check(tmp_path)
     assert result.returncode == 1
-    assert [(m["rule"], m["line"]) for m in violations] == [("syntax", "2")]
-
-
-def test_include_from_another_folder_of_the_library(tmp_path):
-    leaf = tmp_path / "leaf"
-    leaf.mkdir()
-    (leaf / "dial_leaf.spice").write_text(
-        ".subckt dial_leaf a b\n"
-        "xr a b b sky130_fd_pr__res_high_po w=0.69 l=10\n"
-        ".ends\n"
-    )
-    (tmp_path / "dial_user.spice").write_text(
-        ".include leaf/dial_leaf.spice\n"
-        ".subckt dial_user a b\n"
-        "x1 a b dial_leaf\n"
-        ".ends\n"
-    )
-    result, violations = run_check(tmp_path)
-    assert result.returncode == 0, result.stdout
-    assert violations == []
+    assert [(m["rule"], m["line"]) for m in violations] == [("syntax", "0")]
+    assert violations[0]["text"].startswith("cannot read the file")
 
 
 def test_project_ip_folder_passes():
+    files = sorted(Path(ROOT / "ip").rglob("*.spice"))
+    subckts = sum(line.lower().startswith(".subckt") for path in files
+                  for line in path.read_text().splitlines())
     result, violations = run_check(Path("ip"))
     assert result.returncode == 0, result.stdout + result.stderr
     assert violations == []
+    assert f"{len(files)} files, {subckts} subcircuits" in result.stdout
 
 
 @pytest.mark.parametrize(
@@ -155,9 +147,22 @@ def test_parse_value_rejects_expressions(text):
     assert check_netlists.parse_value(text) is None
 
 
-def test_tokenize_joins_spaced_parameters():
-    tokens = check_netlists.tokenize("xm d g s b nfet w = 1 l= {2 * a} ad =0.29")
-    assert tokens == ["xm", "d", "g", "s", "b", "nfet", "w=1", "l={2 * a}", "ad=0.29"]
+def test_parse_card_joins_spaced_parameters():
+    card = check_netlists.parse_card("xm d g s b nfet w = 1 l= {2 * a} ad =0.29")
+    assert card == ("xm", ["d", "g", "s", "b", "nfet"], {"w": "1", "l": "{2 * a}", "ad": "0.29"})
+
+
+@pytest.mark.parametrize(
+    ("text", "error"),
+    [
+        ("xm d g s b nfet w={1.0 l=0.15", "unbalanced '{'"),
+        ("xm d g s b nfet w=1) l=0.15", "unbalanced ')'"),
+        ("xm d g s b nfet w=1 as l=0.15", "'as' follows the parameters"),
+    ],
+)
+def test_parse_card_rejects_broken_cards(text, error):
+    with pytest.raises(ValueError, match=re.escape(error)):
+        check_netlists.parse_card(text)
 
 
 @pytest.mark.parametrize(

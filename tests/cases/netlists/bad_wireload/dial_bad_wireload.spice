@@ -8,14 +8,15 @@ cw1 out vss 2p
 cw2 in vss 3f ic=0
 cw3 in vss {cwire}
 cw4 out vss 1.5p
-xlate out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 cw5 in vss 1meg
-cw6 in vss 2f
-* wire loads
-cw7 in vss 2f
+cw6 in vfar 2f
+cw7 in vss 1p
 .ends dial_bad_wireload
 
 .subckt dial_bad_unlabelled a b
 xr a b b sky130_fd_pr__res_high_po w=0.69 l=10
 cw1 a b 2f
 .ends dial_bad_unlabelled
+
+* wire loads
+cw1 a b 2f

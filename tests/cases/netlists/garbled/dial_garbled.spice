@@ -1,3 +1,4 @@
++ w=1
 .subckt dial_garbled vdd vss in out
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w={1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 %%%% 0x7f3a ]]
