@@ -77,15 +77,17 @@ xt3b_n d3_n d3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * does. the requests of pair b are reset = nor(d0, d3), steering = (d1 + d2)(d0 + d3)
 * and precharge = (d0 + d3) nor(d1, d2). pair a is pair b with every phase inverted.
 
-* pair b sensors, weak n against strong p so that an output reads off only near its rail.
-* the tail sensor's p is lvt, so it reads the steering switch on within about 0.4 v of vdd
+* pair b sensors
+* weak n against strong p so that an output reads off only near its rail. the tail
+* sensor's p is lvt to read the steering switch on within about 0.4 v of vdd
 xstb_p on_tail_b tail_b_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstb_n on_tail_b tail_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xspb_p on_pre_b pre_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xspb_n on_pre_b pre_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pair b reset, four pmos in series so that it turns on late and off early. w=1 makes
-* its rise slower than the tail sensor, so a steering switch that starts with it wins
+* pair b reset
+* four pmos in series so that it turns on late and off early. w=1 makes its rise
+* slower than the tail sensor, so a steering switch that starts with it wins
 xrb_p1 rst_b on_pre_b rst_b_p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb_p2 rst_b_p1 on_tail_b rst_b_p2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb_p3 rst_b_p2 d3 rst_b_p3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -135,15 +137,13 @@ xpb_n3 charge_b charge_req_b_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2
 xpb_op pre_b_n charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb_on pre_b_n charge_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pair a sensors, weak n against strong p so that an output reads off only near its rail.
-* the tail sensor's p is lvt, so it reads the steering switch on within about 0.4 v of vdd
+* pair a sensors
 xsta_p on_tail_a tail_a_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsta_n on_tail_a tail_a_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xspa_p on_pre_a pre_a_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xspa_n on_pre_a pre_a_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pair a reset, four pmos in series so that it turns on late and off early. w=1 makes
-* its rise slower than the tail sensor, so a steering switch that starts with it wins
+* pair a reset
 xra_p1 rst_a on_pre_a rst_a_p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xra_p2 rst_a_p1 on_tail_a rst_a_p2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xra_p3 rst_a_p2 d3_n rst_a_p3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
