@@ -292,7 +292,7 @@ def read_fixture(path):
 def simulate_channel(env, folder, f):
     paths = {"header": env["SIGNOFF_HEADER"], "netlist": env["SIGNOFF_NETLIST"]}
     echoes = run_deck("channel", paths, folder)
-    channel = {"noise": {}, "gain": {}, "supply": {}, "offset": {}, "total": {}}
+    channel = {"noise": {}, "gain": {}, "supply": {}, "offset": {}, "total": {}, "vref": {}}
     for phase, level in PHASES.items():
         table = read_table(folder / f"channel_noise_{level}.txt")
         channel["noise"][phase] = table["inoise_spectrum"]
@@ -306,6 +306,7 @@ def simulate_channel(env, folder, f):
             channel["supply"][key] = read_table(
                 folder / f"channel_supply_{range_level}{level}.txt")["v(out)"]
             channel["offset"][key] = need(echoes, f"offset_{range_level}{level}", "channel")
+            channel["vref"][key] = need(echoes, f"vref_sink_{range_level}{level}", "channel")
     return channel
 
 
@@ -355,6 +356,7 @@ def figures(model, channel):
     out["offset_diff_mv_model"] = 1e3 * model.offset_difference()
     out["offset_diff_mv_bench"] = 1e3 * (channel["offset"][("high", "a")] - channel["offset"][("high", "b")])
     out["pair_r_on_ohm"] = model.r_on()
+    out["vref_sink_na_bench"] = 1e9 * max(channel["vref"].values(), key=abs)
     blocks = model.blocks
     out["rf_high_kohm"] = blocks["feedback"]["high"]["r_f"] / 1e3
     out["rf_low_kohm"] = blocks["feedback"]["low"]["r_f"] / 1e3

@@ -18,7 +18,7 @@ isen vref iin dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 set sqrnoise
-save v(out) v(iin)
+save v(out) v(iin) i(vrefs)
 foreach range 1 0
   foreach phase 0 1
     alterparam range_high = $range
@@ -27,6 +27,8 @@ foreach range 1 0
     op
     let offset = v(iin) - 0.45
     echo "offset_$range$phase = $&offset"
+    let vref_sink = i(vrefs)
+    echo "vref_sink_$range$phase = $&vref_sink"
 
     alter @isen[acmag] = 1
     ac dec 20 1 10meg
