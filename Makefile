@@ -1,4 +1,4 @@
-.PHONY: main test netlists signoff crossings runts layout layout-image transfer
+.PHONY: main test netlists signoff crossings runts layout layout-image transfer datasheet
 
 main:
 	signoff sim signoff/dial.toml main --corner tt
@@ -42,3 +42,15 @@ layout-image: layout
 transfer: layout
 	signoff sim sweeps/inpair_transfer.toml inpair_transfer --schematic --corner $(CORNERS) -j 2 --out build/transfer
 	signoff sim signoff/dial.toml ripple --samples 0 --corner $(CORNERS) -j 2 --out build/glitch
+
+# typical curves of the datasheet at tt, plotted into doc/. the model bench and
+# its noise plot join once the configuration lists a bench named model
+DATASHEET = sweeps/datasheet.toml
+DATASHEET_BENCHES = datasheet_transimpedance datasheet_psrr datasheet_ripple \
+	$(filter model,$(shell python3 doc/plots.py --benches --config $(DATASHEET)))
+
+datasheet: layout-image
+	mkdir -p build
+	signoff sim $(DATASHEET) $(DATASHEET_BENCHES) --corner tt -j 2 --out build/datasheet > build/datasheet.log 2>&1; \
+	status=$$?; cat build/datasheet.log; exit $$status
+	python3 doc/plots.py --config $(DATASHEET) --runs build/datasheet/spec --log build/datasheet.log

@@ -1,0 +1,4 @@
+include = "tests/cases/plots/config_base.toml"
+
+[[bench]
+name = "model"

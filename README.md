@@ -83,6 +83,7 @@ samples at each corner. What is not built yet stands in `signoff/pending`.
 | `make runts` | runs the clock driver's interlock against runts of every width from 3 to 11.95 ns in `sweeps/runts.toml` (outside CI) |
 | `make transfer` | measures the transfer from pair offset difference to ripple (outside CI) |
 | `make layout-image` | remakes `doc/dial_inpair.png` from the built GDS |
+| `make datasheet` | runs the curve benches of `sweeps/datasheet.toml` at tt and plots the typical curves into `doc/` (outside CI) |
 
 The project needs the `signoff` command, which is installed with the machine
 and judges every row of the specification from the project's benches (read
@@ -98,9 +99,9 @@ installs what is missing from the package registries.
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block: the leaf cells dial_bias, dial_inpair, dial_clkdrv, dial_feedback, dial_filter and dial_clamp, and the levels above dial_ota and dial |
 | `layout/` | the Magic script that draws dial_inpair, and the script that renders its image |
-| `sweeps/` | configurations that CI does not run: the crossings, the runt sweep and the offset transfer |
+| `sweeps/` | configurations that CI does not run: the crossings, the runt sweep, the offset transfer and the datasheet curves |
 | `bench/` | plain ngspice testbenches, one for each family of figures, and the shared fixture |
 | `signoff/` | the sign-off configurations of the channel and of the drawn input stage, their locked limits and the pending list |
 | `tools/` | the netlist rule check |
 | `tests/` | tests of the check, with their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes and the layout image |
+| `doc/` | design review table, design notes, the layout image, and the datasheet's typical curves with `plots.py`, which draws them |
