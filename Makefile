@@ -43,11 +43,9 @@ transfer: layout
 	signoff sim sweeps/inpair_transfer.toml inpair_transfer --schematic --corner $(CORNERS) -j 2 --out build/transfer
 	signoff sim signoff/dial.toml ripple --samples 0 --corner $(CORNERS) -j 2 --out build/glitch
 
-# typical curves of the datasheet at tt, plotted into doc/. the model bench and
-# its noise plot join once the configuration lists a bench named model
+# typical curves of the datasheet at tt, plotted into doc/
 DATASHEET = sweeps/datasheet.toml
-DATASHEET_BENCHES = datasheet_transimpedance datasheet_psrr datasheet_ripple \
-	$(filter model,$(shell python3 doc/plots.py --benches --config $(DATASHEET)))
+DATASHEET_BENCHES = datasheet_transimpedance datasheet_psrr datasheet_ripple model
 
 datasheet: layout-image
 	mkdir -p build

@@ -192,10 +192,8 @@ def read_runs(runs, config_path, log):
     folder, footnote = run("datasheet_ripple")
     curves["ripple"] = footnote, read_wrdata(folder / "ripple.dat", ["time", "v(out)"], (0, 24e-6))
 
-    # the model bench feeds the noise plot once the configuration lists it
-    if "model" in benches:
-        folder, footnote = run("model")
-        curves["noise"] = footnote, read_noise_csv(folder / "model_noise.csv")
+    folder, footnote = run("model")
+    curves["noise"] = footnote, read_noise_csv(folder / "model_noise.csv")
     return curves
 
 
@@ -293,13 +291,9 @@ def main(argv=None):
     parser.add_argument("--runs", default=RUNS, help="spec folder of the signoff sim run")
     parser.add_argument("--log", default=LOG, help="what signoff sim printed")
     parser.add_argument("--out", default="doc")
-    parser.add_argument("--benches", action="store_true", help="list the configuration's benches and stop")
     args = parser.parse_args(argv)
 
     try:
-        if args.benches:
-            print("\n".join(bench["name"] for bench in load_config(args.config)["bench"]))
-            return 0
         curves = read_runs(args.runs, args.config, args.log)
     except DataError as error:
         print(f"plots.py: {error}", file=sys.stderr)
@@ -309,10 +303,7 @@ def main(argv=None):
     plot_transimpedance(*curves["transimpedance"], out / "transimpedance.png")
     plot_psrr(*curves["psrr"], out / "psrr.png")
     plot_ripple(*curves["ripple"], out / "ripple.png")
-    if "noise" in curves:
-        plot_noise(*curves["noise"], out / "noise.png")
-    else:
-        print(f"{out / 'noise.png'} not made: {args.config} lists no model bench")
+    plot_noise(*curves["noise"], out / "noise.png")
     return 0
 
 
