@@ -1,6 +1,7 @@
 .PHONY: main test netlists signoff crossings runts layout layout-image transfer datasheet
 
 main:
+	@echo "make main: the main bench (bench/main.sp, 231 us of simulated time) at tt on one core, silent for about 4 to 7 minutes"
 	signoff sim signoff/dial.toml main --corner tt
 
 test:
