@@ -1,4 +1,4 @@
-.PHONY: main test netlists signoff crossings runts layout layout-image transfer datasheet
+.PHONY: main test netlists signoff crossings runts layout layout-image transfer datasheet characteristics
 
 main:
 	@echo "make main: the main bench (bench/main.sp, 231 us of simulated time) at tt on one core, silent for about 4 to 7 minutes"
@@ -53,3 +53,11 @@ datasheet: layout-image
 	signoff sim $(DATASHEET) $(DATASHEET_BENCHES) --corner tt -j 2 --out build/datasheet > build/datasheet.log 2>&1; \
 	status=$$?; cat build/datasheet.log; exit $$status
 	python3 doc/plots.py --config $(DATASHEET) --runs build/datasheet/spec --log build/datasheet.log
+
+# the datasheet's table of every row, from the build/signoff folders that a
+# whole sign-off of both configurations leaves; RUN names that run
+characteristics:
+	test -n "$(RUN)" || { echo "give RUN, the run that made build/signoff"; exit 1; }
+	python3 doc/characteristics.py --label "$(RUN)" \
+		--config signoff/dial.toml --run build/signoff/dial \
+		--config signoff/dial_inpair.toml --run build/signoff/dial_inpair

@@ -11,7 +11,7 @@ isen vref iin pwl(0 0 10u 0 10.01u 3u)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out)
+save v(out) i(vrefs)
 tran 1n 24u
 wrdata ripple.dat v(out)
 
@@ -26,5 +26,13 @@ echo "ripple_zero_mvpp = $&zero_mv"
 echo "ripple_full_mvpp = $&full_mv"
 echo "out_zero_v = $&zero_mean"
 echo "out_full_v = $&full_mean"
+
+* average current into the reference pin, the sensor's own current excluded
+meas tran vref_zero avg i(vrefs) from=7u to=10u
+meas tran vref_full avg i(vrefs) from=21u to=24u
+let vref_zero_ua = vref_zero*1e6
+let vref_full_ua = vref_full*1e6 + 3
+echo "vref_sink_zero_ua = $&vref_zero_ua"
+echo "vref_sink_full_ua = $&vref_full_ua"
 .endc
 .end

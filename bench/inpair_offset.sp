@@ -27,7 +27,7 @@ vpre_b pre_b_n 0 {vdd}
 .control
 set num_threads=1
 
-dc vinp 0.43 0.47 1m
+dc vinp 0.4 0.5 1m
 let idiff = i(vdp) - i(vdn)
 meas dc inp_a when idiff=0
 let offset_a_mv = 1e3*(inp_a - 0.45)
@@ -38,7 +38,7 @@ alter @vtail_a[dc] = $&vdd_now
 alter @vrst_a[dc] = $&vdd_now
 alter @vtail_b[dc] = 0
 alter @vrst_b[dc] = 0
-dc vinp 0.43 0.47 1m
+dc vinp 0.4 0.5 1m
 let idiff = i(vdp) - i(vdn)
 meas dc inp_b when idiff=0
 

@@ -24,7 +24,6 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 CLOCK_HZ = 1e6
 CYCLING = 1.0
-NGSPICE_SECONDS = 600
 PHASES = {"a": 0, "b": 1}
 RANGES = {"high": 1, "low": 0}
 ECHO = re.compile(r"^([a-z_0-9]+) = (\S+)$")
@@ -75,11 +74,9 @@ def run_deck(name, values, folder):
     log = folder / f"{name}.log"
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=NGSPICE_SECONDS)
+                                text=True)
     except FileNotFoundError:
         raise ModelError("ngspice is not on the path") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{name}: ngspice ran past {NGSPICE_SECONDS} s") from None
     log.write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
