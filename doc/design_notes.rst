@@ -138,6 +138,19 @@ and rose by at most 0.023 mV pp at the slow corners, so the rise at ff_cold is
 in the part that mismatch makes. The shorter pairs' larger offset difference is
 the likely cause, but no run separated the two circuit repairs.
 
+With the model bench, the third planted fault and the coarser offset sweep,
+``.ci/run`` on a clean clone of commit 75bbec3 with an empty HOME took 1630 s
+(27.2 min) of wall time and 207 CPU-minutes on 8 cores, and ended with "every
+step passed". ``signoff run signoff/dial.toml`` gave SIGNOFF PASS (spec
+1555 s) and ``signoff run signoff/dial_inpair.toml`` gave SIGNOFF PASS (spec
+25 s, faults 40 s). The model bench takes about 18 s a corner. An earlier run of
+the same kind, on commit 10a28ac, took 1657 s and 211 CPU-minutes and failed on
+the new fault (see the planted fault below). The last run before the model
+(commit 0a5b6e1) had taken 1671 s and 217 CPU-minutes, so with the 1 mV offset sweep
+the whole run came out 10 CPU-minutes shorter despite the fault's 150 extra
+runs and the model bench. The spread between repeated runs was not measured. The 200 CPU-minutes that keep a
+2-core machine inside CI's two hours are exceeded by about 4%.
+
 Handover without precharge
 --------------------------
 
@@ -1054,3 +1067,130 @@ the 20 pA margin row (ss_hot_lowrc), overload recovery at 90.6 us
 the first run, pair_vsg fell from 0.904 V to 0.877 V, the idle-pair leakage at
 fs_hot_1v98 rose from 0.59 nA to 1.45 nA (at most 20 nA), and the noise moved by
 0.02 pA.
+
+Noise model
+-----------
+
+model/dial_model.py is fed by the ``model`` bench (``model/bench.py``), which
+runs one deck for each block at the corner: dial_bias (pbias, its noise and its
+supply transfer), dial_feedback (rf and the force switch from an operating point
+with 10 mV across the network, cf and the shunt capacitance at inn from an .ac
+run), dial_ota with dial_inpair extracted (offset, tail current and steering
+switch resistance, loaded gain, supply and pbias transfers, input admittance and
+input-referred noise, in each static phase) and dial_filter (transfers from
+vsense, vdd and pbias, output noise). The OTA is held at its operating point by
+1 Gohm from vota to inn and 1 F from inn to a source, so its loop is open above
+a millihertz. pbias is an ideal source at the bias deck's level in the OTA and
+filter decks, so that the bias block's noise enters the model once, through
+both of its paths. A last deck simulates the whole channel, as the ``noise``,
+``bandwidth`` and ``psrr`` benches do, for comparison. The model integrates its
+density with the power-law rule between points that ngspice uses, on the same
+grid, so the two totals differ only by the model.
+
+Failures met while the bench was built:
+
+- The OTA deck set the phase levels with behavioural sources written as
+  ``v = {1-phase}*v(vdd)``. The parameter is substituted as text, so the
+  expression read 1 - 0*v(vdd) and gave 1 V in place of vdd. The two phases
+  then showed steering switch resistances of 460 and 204 ohm at ff_hot, where
+  the whole channel showed equal drops. The expressions are now in
+  parentheses, and both phases give the same figures.
+- The .noise vectors of devices inside subcircuits are named like
+  ``onoise.m.xota.xin.x2.msky130_fd_pr__pfet_01v8.1overf``, which a control
+  block cannot read in an expression. The OTA deck writes the whole spectral
+  plot as an ASCII rawfile and the bench sums the pair devices' 1/f and thermal
+  parts in Python. Those vectors exist only when .noise is given its points per
+  summary.
+- ``wrdata`` right after .noise writes the integrated plot. The decks select
+  the spectral plot first.
+- The first tests of the densities compared values near 1e-17 with
+  ``pytest.approx``, whose default absolute tolerance of 1e-12 passes any such
+  pair. Ten deliberate mutations of the model (a factor of 2 on either side of
+  the folding sum, the sign of the OTA gain, 2kT in place of 4kT, the duty
+  weight, the integration rule, the plateau term, the worst pick and the loop
+  gain) were applied to a copy one at a time. The first of them passed every
+  test. The tests now compare with no absolute tolerance and catch all ten.
+
+.. list-table:: Model against the channel's own .noise, .ci/run on a clean clone of commit 75bbec3
+   :header-rows: 1
+
+   * - Corner
+     - Channel (pA)
+     - Model (pA)
+     - Difference (dB)
+     - Switched estimate (pA)
+   * - tt
+     - 16.54
+     - 16.42
+     - 0.064
+     - 16.00
+   * - ss_cold
+     - 15.14
+     - 14.97
+     - 0.093
+     - 14.58
+   * - ss_hot
+     - 16.66
+     - 16.46
+     - 0.109
+     - 16.16
+   * - ff_cold
+     - 17.37
+     - 17.29
+     - 0.039
+     - 16.78
+   * - ff_hot
+     - 18.98
+     - 18.87
+     - 0.048
+     - 18.48
+
+The model is low by 0.04 to 0.11 dB at every corner, against the 1 dB of
+model_agreement. The parts that it leaves out (the clamp and the wire load at
+inn, the reference's source resistance, the sense gate) were estimated by hand
+at below 1% each and were not simulated apart. Its supply rejection is 0.2 to
+0.9 dB below the channel's. The bias deck loads pbias with nothing, while the
+channel's pbias carries the gates of its loads, and no run separated that
+difference from the others.
+
+The switched estimate folds the pairs' static density at the odd harmonics of
+1 MHz, halves the pairs' 1/f noise by the gating, and adds 4kT times the
+steering switch's on-resistance (280 to 550 ohm) to the plateau, with a cycling
+factor of 1. It is 2 to 3% below the model's static figure, because the pairs make about
+a tenth of the noise power and rf two thirds. A lower cycling factor would move
+it little for the same reason. noise_switched_stretch (at most 35 pA) is met
+with that margin.
+
+Planted fault that moves the model
+----------------------------------
+
+tests/faults/inpair_unit_at_old_length.patch leaves one unit on the inp side of
+pair a at the pairs' former length of 0.35 um, in the schematic and in the
+layout alike, so LVS still matches. The layout script draws every unit with
+one length, so the patch gives that unit its own entry. With the patch the
+nominal offset difference reads -14.3 mV at tt, -12.4 mV at ss_cold, -14.5 mV
+at ss_hot, -14.9 mV at ff_cold and -17.1 mV at ff_hot (``inpair_offset``,
+extracted), against 0.000 mV without it. The ``model`` bench, run once on a
+patched copy at tt, moved the model's offset difference from 0 to 14.41 mV
+(the channel's own 14.41 mV) and its noise from 16.42 to 16.43 pA.
+
+The row pair_offset_difference catches the fault at every sample. Its bench
+swept inp over 0.43 to 0.47 V in 0.1 mV steps. A step of 1 mV gives the same
+offsets to four digits on five samples at ss_cold, and ngspice alone took
+0.92 s in place of 2.4 s for one run at tt, so the sweep was coarsened. The first CI run after that
+(commit 10a28ac) missed the fault: at ff_hot sample 7 pair a's offset lay
+beyond -20 mV, the sweep found no crossing and the run gave no value, so the
+row never went from pass to fail. The sweep now spans 0.4 to 0.5 V in 1 mV steps, and the
+patched copy reads all eight samples tried at ff_hot (-14.9 to -18.2 mV).
+
+Netlist rule check
+------------------
+
+tools/check_netlists.py was cut from 500 to 207 lines. It keeps the rules that
+the circuits need: kit devices and own subcircuits only, no m= on an own
+subcircuit, w, l and junction areas on every MOSFET, and plain capacitors only
+in a subcircuit's wire-load group, each at most 1 pF to one of its nodes, with
+an unreadable or unparsed file failing. The control-card, naming, passive-size
+and include rules went with their cases. It no longer flags m= on a kit
+device, other dot cards, or an instance with the wrong node count, which
+ngspice rejects when a bench runs.

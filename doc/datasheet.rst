@@ -1,0 +1,331 @@
+DIAL datasheet
+==============
+
+DIAL is a current-input transimpedance channel on SKY130 for the monitor input
+of a processor's power manager. A sensor current of up to 300 nA (1 Mohm range,
+10 kHz) or 3 uA (100 kohm range, 100 kHz) enters a summing node that a two-stage
+Miller OTA holds at the 0.45 V reference. The feedback resistor of the selected
+range turns the current into a voltage below the reference, a first-order RC
+filter removes what remains of the input stage's switching, and a PMOS source
+follower drives the output. The output falls as the input current rises.
+
+The OTA's input stage holds two identical PMOS pairs on one tail. A clock driver
+steers the tail to one pair at a time at 1 MHz, make-before-break, while the
+idle pair's common source and n-well rest at the reference. Each pair is cycled
+between conduction and rest without a switch on the input, which is the
+switched-bias technique of J. Koh, "Low-Frequency-Noise Reduction Technique for
+Linear Analog CMOS IC's", section 3.2.
+
+.. code-block:: text
+
+                    +------------------- dial_feedback --------------------+
+                    | cf from inn to vota, shared by both ranges            |
+                    | rf_high from inn to fh, rf_low from inn to fl         |
+                    | force gates fh, fl to vota; sense gates fh, fl to vsense |
+                    +-------------------------------------------------------+
+                        ^ inn                   ^ vota          | vsense
+     iin ---------------+                       |               v
+                     +--------------------------+--+     +---------------+
+     vref ---- inp ->| dial_ota                    |     | dial_filter   |---> out
+                     | dial_inpair, mirror load,   |     | r_filt c_filt |
+                     | second stage, miller cap    |     | pmos follower |
+                     +-----------------------------+     +---------------+
+                        ^ six phases       ^ pbias               ^ pbias
+     clk --> dial_clkdrv                   |                     |
+     ibias --> dial_bias ------------------+---------------------+
+     rng --> range decoder inside dial_feedback
+     dial_clamp: inn to vref, closed only while vota sits near vss (overload)
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - ground
+     - 0 V and substrate
+   * - iin
+     - input
+     - sensor current into the summing node, full scale 300 nA (high range) or 3 uA (low range)
+   * - vref
+     - input
+     - 0.45 V reference: the OTA's non-inverting input, the idle pair's rest level and the sensor's return
+   * - ibias
+     - input
+     - 10 uA bias current, sunk by the bias block
+   * - clk
+     - input
+     - 1 MHz rail-to-rail clock, 50% duty
+   * - rng
+     - input
+     - range select, high for 1 Mohm, low for 100 kohm
+   * - out
+     - output
+     - buffered output, 0.97 V at zero input at tt, falling with the input current
+
+Pin requirements
+----------------
+
+Every figure of this datasheet was simulated with these sources and loads:
+vref through 100 ohm, clk through 200 ohm with 5 ns edges, rng through
+10 kohm, ibias from a current source with 10 Mohm in parallel, the sensor as a
+current source with 10 pF and 10 Mohm from iin to vref, and 2 pF on out.
+
+vref
+   The reference must sink the charge of the idle pair's well. With the clock
+   running, the channel's own average current into vref is 1.60 uA at tt, at
+   zero input and at 3 uA on the low range alike (``datasheet_ripple`` of
+   ``make datasheet``). With the clock stopped it is 0.16 nA at tt (``model``
+   bench, static phases). The sensor's own current returns through vref on top
+   of this. The reference source must hold vref within the 100 ohm of the
+   fixture, and a 20 pF MIM capacitor inside the block decouples it beside the
+   input stage.
+
+ibias
+   The pin sits at least 0.4 V below vdd at every corner (0.54 V at ss_cold,
+   row ibias_pin_margin), so a PMOS current source can feed it.
+
+clk
+   A rail-to-rail clock of 1 MHz and 50% duty. The first inverter is the
+   smallest of the driver, so slow edges cost little crowbar current. The
+   interlock of the clock driver keeps each reset, steering and precharge
+   switch off until the other two are sensed off, whatever the clock does. A
+   runt of any width from 3 to 11.95 ns gives no overlap (``make runts``,
+   0 of 1080 cases at ss_hot_lowrc, ss_cold and ff_cold). A clock that stops
+   leaves the channel in one static phase, where it works as an ordinary
+   amplifier without the switched pair's noise reduction.
+
+rng
+   A static logic level. Changes are make-before-break (see below).
+
+out
+   The follower drives 2 pF. It sources no more than the 20 uA of its current
+   source, so a resistive load to vss must draw much less.
+
+Electrical characteristics
+--------------------------
+
+The table holds every row of the specification and of the project's own
+margins, from ``signoff run signoff/dial.toml`` and ``signoff run
+signoff/dial_inpair.toml``. Each figure is the worst over the five corners (tt;
+ss at 1.62 V, 0 and 105 C with high passives; ff at 1.98 V, 0 and 105 C with
+low passives) and, where a row has samples, over its fixed-seed mismatch
+samples. "Source" says where the figure comes from: the channel with the input
+stage from its Magic extraction and the other blocks from their schematics, the
+input stage's extracted layout alone, or the model. The noise figures are
+estimates from .noise in each static phase, weighted by the duty cycle, because
+ngspice has no periodic noise analysis and its devices are silent in transient.
+The table is generated by ``doc/characteristics.py`` (``make characteristics``)
+from the ``.ci/run`` on a clean clone of commit 75bbec3, in which both
+configurations ended with SIGNOFF PASS. A row without a run at tt has samples
+there only, or is judged at other corners only.
+
+.. include:: characteristics.rst
+
+Model
+-----
+
+model/dial_model.py is a small-signal and noise model of the channel whose
+parameters come from simulations of each block alone at the same corner (the
+``model`` bench, ``model/bench.py``): rf, the force switch and cf of each range
+from dial_feedback, the OTA's loaded gain, supply and bias transfers, input
+admittance and input-referred noise in each static phase from dial_ota with
+dial_inpair extracted, the filter and follower from dial_filter, pbias, its
+noise and its supply transfer from dial_bias, and the sensor from the bench
+fixture. The model never reads a result of the whole channel. The same bench
+then simulates the whole channel and prints both sets of figures side by side.
+
+.. list-table:: The model bench at each corner, .ci/run on a clean clone of commit 75bbec3 (typed from the command.log of each corner)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Input noise, 1 Hz to 10 kHz, channel .noise (pA)
+     - 16.54
+     - 15.14
+     - 16.66
+     - 17.37
+     - 18.98
+   * - Input noise, model (pA)
+     - 16.42
+     - 14.97
+     - 16.46
+     - 17.29
+     - 18.87
+   * - Agreement (dB)
+     - 0.064
+     - 0.093
+     - 0.109
+     - 0.039
+     - 0.048
+   * - Switched estimate, cycling factor 1 (pA)
+     - 16.00
+     - 14.58
+     - 16.16
+     - 16.78
+     - 18.48
+   * - Transimpedance at 100 Hz, high range, model / channel (kohm)
+     - 988.4 / 988.3
+     - 1092.7 / 1092.5
+     - 1159.2 / 1159.3
+     - 845.5 / 845.4
+     - 896.6 / 896.5
+   * - Transimpedance at 100 Hz, low range, model / channel (kohm)
+     - 98.83 / 98.88
+     - 109.26 / 109.31
+     - 115.94 / 115.98
+     - 84.54 / 84.59
+     - 89.66 / 89.70
+   * - Bandwidth, high range, model / channel (kHz)
+     - 13.40 / 13.40
+     - 10.82 / 10.82
+     - 10.20 / 10.20
+     - 17.70 / 17.71
+     - 16.68 / 16.68
+   * - Bandwidth, low range, model / channel (kHz)
+     - 121.1 / 120.9
+     - 96.8 / 96.2
+     - 91.5 / 91.0
+     - 161.4 / 161.4
+     - 152.8 / 152.8
+   * - Supply rejection at 100 kHz, high range, model / channel (dB)
+     - 44.2 / 44.7
+     - 43.1 / 43.5
+     - 43.3 / 43.4
+     - 45.2 / 46.1
+     - 45.0 / 45.6
+   * - Supply rejection at 100 kHz, low range, model / channel (dB)
+     - 45.1 / 45.7
+     - 43.8 / 44.5
+     - 44.0 / 44.4
+     - 46.1 / 46.7
+     - 46.1 / 46.6
+   * - Pair offset difference, model / channel (mV)
+     - 0.000 / 0.000
+     - 0.000 / 0.000
+     - 0.000 / 0.000
+     - 0.000 / 0.000
+     - 0.000 / 0.000
+   * - rf, high and low range (kohm)
+     - 1000.2 and 100.00
+     - 1106.5 and 110.63
+     - 1172.8 and 117.28
+     - 855.5 and 85.53
+     - 906.8 and 90.67
+   * - cf (pF)
+     - 11.97
+     - 13.37
+     - 13.37
+     - 10.63
+     - 10.63
+   * - Capacitance at inn besides the sensor (pF)
+     - 0.89
+     - 0.93
+     - 0.88
+     - 0.89
+     - 0.86
+   * - Steering switch on-resistance (ohm)
+     - 346
+     - 334
+     - 547
+     - 277
+     - 459
+
+The switched estimate adds three terms of the switched pair to the static
+model. The pairs' noise is gated by their phase functions, whose Fourier series
+folds the noise at the odd harmonics of the clock to baseband (section 3.2.2
+and Appendix A.1 of the thesis). The pairs' own 1/f noise is multiplied by a
+trap-cycling factor (section 3.2.2, equation 3.14), and the white plateau rises
+by the steering switch's thermal density (section 5.1.3). The cycling factor
+is 1. It rests on no measurement of this process: the thesis measured about
+5 dB less 1/f noise at 1 to 10 Hz for its switched amplifier as a whole and
+about 8 dB for its input devices (section 5.1.2), on another process and with
+gate switches, and that has not been reproduced here. With a factor of 1 the
+estimate takes only the 3 dB that the gating itself gives to the pairs' 1/f
+noise, which is a small share of the total, because the thermal noise of rf
+sets most of it.
+
+Operating modes
+---------------
+
+Range select
+   rng high selects rf_high (1 Mohm), rng low selects rf_low (100 kohm). Both
+   ranges share cf, so the bandwidth scales with rf. The output is sensed at
+   the node between rf and its force switch, so the switch's resistance stays
+   out of the gain.
+
+Range change
+   The range decoder closes the new branch before it opens the old one, and a
+   100 kohm and 0.5 pF delay holds the old branch for about 35 ns at tt. The
+   loop is never open during a change (row range_change_open). A change from
+   high to low can be made at any input. A change from low to high must be
+   made with the input inside the high range's full scale, because a larger
+   current overloads the high range.
+
+Overload and its recovery
+   Above full scale the loop saturates and vota falls toward vss. dial_clamp
+   then closes a diode from inn to vref, which holds the summing node within a
+   few hundred millivolts of the reference. After 3 uA on the low range, a
+   change to high and a step to 300 nA, the output returns within 1% of full
+   scale within 79.3 us at ss_hot (row overload_recovery, at most 100 us at
+   the hot corners). In normal operation the clamp's switch is open and its
+   leakage into inn is at most 2.4 pA (row clamp_leakage).
+
+Power-up
+   The main bench ramps vdd from 0 to its full value in 5 us with the clock
+   running and reads its first output level 64 us after the ramp. The bias
+   needs no start-up circuit, because ibias is fed from outside. A settling
+   time after power-up is not measured separately.
+
+Typical curves
+--------------
+
+The plots below are made by ``make datasheet`` (``sweeps/datasheet.toml`` and
+the ``model`` bench, through ``signoff sim`` at tt, drawn by ``doc/plots.py``),
+with dial_inpair extracted and the other blocks from their schematics. Each
+plot names its run in its footnote.
+
+.. figure:: noise.png
+
+   Input noise current density, high range. Both static phases from the whole
+   channel's .noise, and the model's switched estimate with a cycling factor
+   of 1.
+
+.. figure:: transimpedance.png
+
+   Transimpedance against frequency, both ranges and both static phases.
+
+.. figure:: psrr.png
+
+   Supply rejection against frequency, both ranges and both static phases.
+
+.. figure:: ripple.png
+
+   The clocked output on the low range at zero input and at 3 uA, about its
+   mean over the last three clock periods.
+
+Layout
+------
+
+dial_inpair is drawn by ``layout/dial_inpair.tcl`` in Magic with the PDK's
+device generators (14,533 um2). Each pair device is two units of 8 fingers of
+w 25 um and l 0.3 um. The eight units sit in a two-row common centroid with
+dummies at the row ends, all in one orientation, and each pair's n-well is one
+net joined in metal. The tail and the steering switches sit on the axis of
+symmetry. The layout is DRC clean and matches its schematic in LVS
+(``signoff run signoff/dial_inpair.toml``). The other blocks are not drawn yet.
+
+.. figure:: dial_inpair.png
+
+   dial_inpair, from ``make layout-image``.

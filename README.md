@@ -33,29 +33,31 @@ source and n-well rest at the reference, so the pair's traps are cycled against
 ## Results
 
 Every figure below comes from the `signoff run signoff/dial.toml` of one `.ci/run`
-on a clean clone of commit 59cd95f, on 8 cores, as the worst over the five corners of the
+on a clean clone of commit 75bbec3, on 8 cores, as the worst over the five corners of the
 specification and, where a row has samples, over its fixed-seed mismatch
-samples. The input stage dial_inpair is simulated from its Magic extraction
-(capacitance only). The other blocks are simulated from their schematics, with
-junction areas and estimated wire loads, so every figure is marked "met on the
-schematic" by the sign-off, which names the extracted block in its notes.
+samples. Both configurations ended with SIGNOFF PASS. "Channel" figures come
+from the whole channel with the input stage dial_inpair from its Magic
+extraction (capacitance only) and the other blocks from their schematics, with
+junction areas and estimated wire loads. "Model" figures come from
+model/dial_model.py, fed by simulations of each block alone at the corner.
+doc/datasheet.rst lists every row.
 
-| Row | Figure | Limit | Worst | Where |
-|---|---|---|---|---|
-| main function, typical | main.gain_error_pct | at most 7 % | 2.01 % | tt |
-| main function, every corner | main.gain_error_pct | at most 25 % | 15.6 % | ff_cold |
-| (1) range ratio, 30 mismatch samples | ratio.ratio | 9.9 to 10.1 | 9.973 | ff_cold, sample 28 |
-| (2) bandwidth, high range | bandwidth.bw_high_khz | at least 8 kHz | 10.18 kHz | ss_hot |
-| (2) bandwidth, low range | bandwidth.bw_low_khz | at least 80 kHz | 90.8 kHz | ss_hot |
-| (3) phase margin, high range | loop.pm_high_deg | at least 50 deg | 108.7 deg | ff_hot |
-| (3) phase margin, low range | loop.pm_low_deg | at least 50 deg | 102.4 deg | ff_hot |
-| (4) input noise, 1 Hz to 10 kHz, high range | noise.in_high_pa | at most 50 pA | 19.0 pA | ff_hot |
-| (5) supply rejection at 100 kHz, high range | psrr.psrr_high_db | at least 30 dB | 43.4 dB | ss_hot |
-| (5) supply rejection at 100 kHz, low range | psrr.psrr_low_db | at least 30 dB | 44.4 dB | ss_hot |
-| (6) ripple, low range, 20 mismatch samples | ripple.ripple_low_mvpp | at most 3 mV pp | 1.56 mV pp | ff_cold, sample 14 |
-| (7) supply current | supply.idd_ua | at most 250 uA | 92.8 uA | tt |
-| noise model against the transistors | model.noise_agreement_db | at most 1 dB | not measured | the model is not built yet |
-| stretch: switched noise estimate | model.noise_switched_pa | at most 35 pA | not measured | the model is not built yet |
+| Row | Figure | Limit | Worst | Where | Source |
+|---|---|---|---|---|---|
+| main function, typical | main.gain_error_pct | at most 7 % | 2.01 % | tt | channel |
+| main function, every corner | main.gain_error_pct | at most 25 % | 15.6 % | ff_cold | channel |
+| (1) range ratio, 30 mismatch samples | ratio.ratio | 9.9 to 10.1 | 9.973 | ff_cold, sample 28 | channel |
+| (2) bandwidth, high range | bandwidth.bw_high_khz | at least 8 kHz | 10.18 kHz | ss_hot | channel |
+| (2) bandwidth, low range | bandwidth.bw_low_khz | at least 80 kHz | 90.8 kHz | ss_hot | channel |
+| (3) phase margin, high range | loop.pm_high_deg | at least 50 deg | 108.7 deg | ff_hot | channel |
+| (3) phase margin, low range | loop.pm_low_deg | at least 50 deg | 102.4 deg | ff_hot | channel |
+| (4) input noise, 1 Hz to 10 kHz, high range | noise.in_high_pa | at most 50 pA | 19.0 pA | ff_hot | channel, .noise in each static phase |
+| (5) supply rejection at 100 kHz, high range | psrr.psrr_high_db | at least 30 dB | 43.4 dB | ss_hot | channel |
+| (5) supply rejection at 100 kHz, low range | psrr.psrr_low_db | at least 30 dB | 44.4 dB | ss_hot | channel |
+| (6) ripple, low range, 20 mismatch samples | ripple.ripple_low_mvpp | at most 3 mV pp | 1.56 mV pp | ff_cold, sample 14 | channel |
+| (7) supply current | supply.idd_ua | at most 250 uA | 92.8 uA | tt | channel |
+| noise model against the transistors | model.noise_agreement_db | at most 1 dB | 0.109 dB | ss_hot | model against the channel's own .noise |
+| stretch: switched noise estimate, cycling factor 1 | model.noise_switched_pa | at most 35 pA | 18.5 pA | ff_hot | model |
 
 The noise figure is an estimate from .noise in each static phase, weighted by the
 duty cycle. ngspice has no periodic noise analysis and its devices are silent in
@@ -69,21 +71,25 @@ at ss_cold and ff_cold (td from 3.22 to 9.78 ns against 3 to 10 ns, and no
 overlap of a reset with its steering switch at ss_cold, ss_hot and ff_cold).
 `signoff run signoff/dial_inpair.toml` judges the drawn input stage alone: zero
 DRC errors, an LVS match, and the pair offset difference within 4.2 mV over 30
-samples at each corner. What is not built yet stands in `signoff/pending`.
+samples at each corner. Both of its planted faults are caught (a pair unit on
+the wrong well by LVS, a pair unit at another length by the offset row), and
+so is the channel's (a sense gate on the wrong branch, by rf_high). What is not
+built yet stands in `signoff/pending`.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make main` | runs the main bench at the typical corner and prints its figures |
-| `make test` | runs the project's tests (the netlist rule check and its cases) |
+| `make main` | runs the main bench at the typical corner and prints its figures (about 4 to 7 minutes on one core, said before it starts) |
+| `make test` | runs the project's tests (the model, the netlist rule check, the plot and table scripts, with their cases) |
 | `make layout` | draws dial_inpair in Magic into `build/gds/` |
 | `make signoff` | runs the whole sign-off of `signoff/dial.toml` |
 | `make crossings` | runs the short benches at the crossings of supply, temperature, process and passives in `sweeps/crossings.toml` (outside CI) |
 | `make runts` | runs the clock driver's interlock against runts of every width from 3 to 11.95 ns in `sweeps/runts.toml` (outside CI) |
 | `make transfer` | measures the transfer from pair offset difference to ripple (outside CI) |
 | `make layout-image` | remakes `doc/dial_inpair.png` from the built GDS |
-| `make datasheet` | runs the curve benches of `sweeps/datasheet.toml` at tt and plots the typical curves into `doc/` (outside CI) |
+| `make datasheet` | runs the curve benches of `sweeps/datasheet.toml` and the model bench at tt and plots the datasheet's typical curves into `doc/` (outside CI) |
+| `make characteristics RUN=...` | types the datasheet's table of every row into `doc/characteristics.rst` from the `build/signoff/` folders of a whole sign-off, naming the run |
 
 The project needs the `signoff` command, which is installed with the machine
 and judges every row of the specification from the project's benches (read
@@ -91,7 +97,8 @@ and judges every row of the specification from the project's benches (read
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which CI prints. ngspice 45, Magic, the sky130A PDK under
 `$PDK_ROOT`, Python 3.11 with NumPy and pytest are needed too. `.ci/run`
-installs what is missing from the package registries.
+installs what is missing from the package registries. `make datasheet` also
+needs matplotlib and KLayout, which CI does not use.
 
 ## Files
 
@@ -102,6 +109,7 @@ installs what is missing from the package registries.
 | `sweeps/` | configurations that CI does not run: the crossings, the runt sweep, the offset transfer and the datasheet curves |
 | `bench/` | plain ngspice testbenches, one for each family of figures, and the shared fixture |
 | `signoff/` | the sign-off configurations of the channel and of the drawn input stage, their locked limits and the pending list |
+| `model/` | the channel's small-signal and noise model, its command bench and the block decks that the bench runs |
 | `tools/` | the netlist rule check |
-| `tests/` | tests of the check, with their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, the layout image, and the datasheet's typical curves with `plots.py`, which draws them |
+| `tests/` | tests of the model and the scripts, with their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet with its generated table and plots and their scripts, the design review table, the design notes and the layout image |
