@@ -254,7 +254,7 @@ def test_bad_table_fails(name):
 
 
 def test_raw_file_and_pair_split():
-    raw = bench.read_raw(CASES / "noise.raw")
+    raw = bench.read_raw(CASES / "noise_rawfile.txt")
     flicker, white_part = bench.pair_noise(raw, ["x2"])
     assert list(flicker) == pytest.approx([3e-12, 3e-13], rel=1e-6, abs=0)
     assert list(white_part) == pytest.approx([1e-12, 1e-12], rel=1e-6, abs=0)
@@ -262,7 +262,7 @@ def test_raw_file_and_pair_split():
         bench.pair_noise(raw, ["x14"])
 
 
-@pytest.mark.parametrize("name", ["noise_truncated.raw", "table_complex.txt", "no_such.raw"])
+@pytest.mark.parametrize("name", ["noise_rawfile_truncated.txt", "table_complex.txt", "no_such_rawfile.txt"])
 def test_bad_raw_fails(name):
     with pytest.raises(ModelError):
         bench.read_raw(CASES / name)

@@ -58,13 +58,13 @@ def test_noise_csv_garbled_or_missing_fails(case, message):
 
 
 def test_netlist_note_names_the_extracted_block():
-    note = plots.netlist_note(CASES / "sim_good.log", CELLS)
+    note = plots.netlist_note(CASES / "sim_good.txt", CELLS)
     assert note == "dial_inpair extracted, other blocks schematic"
 
 
 @pytest.mark.parametrize("case, message", [
-    ("sim_no_netlists.log", "no netlist report"),
-    ("sim_unknown_cell.log", "dial_missing not among the library cells"),
+    ("sim_no_netlists.txt", "no netlist report"),
+    ("sim_unknown_cell.txt", "dial_missing not among the library cells"),
     ("no_such_file.log", "is missing"),
 ])
 def test_netlist_note_fails_on_an_unread_log(case, message):
@@ -113,7 +113,7 @@ def test_ripple_is_taken_about_the_time_weighted_mean():
 def test_missing_run_fails_with_a_message():
     result = subprocess.run(
         [sys.executable, str(SCRIPT), "--runs", "tests/cases/plots/no_runs",
-         "--log", "tests/cases/plots/sim_good.log", "--out", "tests/cases/plots/no_runs"],
+         "--log", "tests/cases/plots/sim_good.txt", "--out", "tests/cases/plots/no_runs"],
         cwd=ROOT, capture_output=True, text=True, timeout=60,
     )
     assert result.returncode == 1
