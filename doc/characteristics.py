@@ -7,10 +7,10 @@ import argparse
 import csv
 import json
 import sys
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plots import DataError, load_config  # noqa: E402
 
 
 class TableError(Exception):
@@ -19,16 +19,10 @@ class TableError(Exception):
 
 def load_rows(config):
     """Every [[spec]] row of a configuration and the files it includes, in order."""
-    config = Path(config)
     try:
-        data = tomllib.loads(config.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{config}: {error}") from None
-    rows = []
-    if "include" in data:
-        rows += load_rows(ROOT / data["include"] if not Path(data["include"]).is_absolute()
-                          else data["include"])
-    return rows + [dict(row, kind=data.get("kind")) for row in data.get("spec", [])]
+        return load_config(config)["spec"]
+    except DataError as error:
+        raise TableError(str(error)) from None
 
 
 def load_values(path):

@@ -98,27 +98,28 @@ def _columns(path, names, rows, span):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
-def load_config(path, root=ROOT):
-    """Benches, corners and library cells of a configuration and the files it includes."""
-    config = {"bench": [], "corner": [], "cells": []}
-    pending = [Path(path)]
-    seen = set()
-    while pending:
-        name = pending.pop()
-        if name in seen:
-            continue
-        seen.add(name)
-        try:
-            data = tomllib.loads((root / name).read_text())
-        except FileNotFoundError:
-            raise DataError(f"configuration {name} is missing") from None
-        except tomllib.TOMLDecodeError as error:
-            raise DataError(f"configuration {name}: {error}") from None
-        include = data.get("include", [])
-        pending.extend(Path(item) for item in ([include] if isinstance(include, str) else include))
-        config["bench"].extend(data.get("bench", []))
-        config["corner"].extend(data.get("corner", []))
-        config["cells"].extend(data.get("library", {}).get("cells", []))
+def load_config(path, root=ROOT, seen=None):
+    """Benches, corners, library cells and spec rows of a configuration, the
+    files it includes first."""
+    seen = set() if seen is None else seen
+    config = {"bench": [], "corner": [], "cells": [], "spec": []}
+    name = Path(path)
+    if name in seen:
+        return config
+    seen.add(name)
+    try:
+        data = tomllib.loads((root / name).read_text())
+    except FileNotFoundError:
+        raise DataError(f"configuration {name} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DataError(f"configuration {name}: {error}") from None
+    include = data.get("include", [])
+    for item in [include] if isinstance(include, str) else include:
+        for key, entries in load_config(item, root, seen).items():
+            config[key].extend(entries)
+    for key in ("bench", "corner", "spec"):
+        config[key].extend(data.get(key, []))
+    config["cells"].extend(data.get("library", {}).get("cells", []))
     return config
 
 

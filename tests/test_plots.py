@@ -74,7 +74,7 @@ def test_netlist_note_fails_on_an_unread_log(case, message):
 
 def test_config_follows_its_include():
     config = plots.load_config("tests/cases/plots/config_with_model.toml")
-    assert [bench["name"] for bench in config["bench"]] == ["model", "ripple"]
+    assert [bench["name"] for bench in config["bench"]] == ["ripple", "model"]
     assert config["cells"] == CELLS
     assert plots.corner_note(config, "tt") == "tt (1.8 V, 27 C)"
     with pytest.raises(plots.DataError, match="corner ss_cold is not in the configuration"):
