@@ -307,16 +307,6 @@ def simulate_channel(env, folder, f):
     return channel
 
 
-def channel_bandwidth(f, gain, reference_hz=100.0):
-    magnitude = np.abs(gain)
-    level = at(f, magnitude, reference_hz) / math.sqrt(2)
-    below = np.nonzero((magnitude < level) & (f > reference_hz))[0]
-    if below.size == 0:
-        raise ModelError("channel: no -3 dB point")
-    k = below[0]
-    return math.exp(np.interp(level, magnitude[k - 1:k + 1][::-1], np.log(f[k - 1:k + 1])[::-1]))
-
-
 # figures
 
 def figures(model, channel):
@@ -336,7 +326,7 @@ def figures(model, channel):
     out["cycling_factor"] = CYCLING
 
     for range_name in RANGES:
-        model_gain = [abs(at(f, np.abs(model.transimpedance(range_name, phase)), 100.0))
+        model_gain = [at(f, np.abs(model.transimpedance(range_name, phase)), 100.0)
                       for phase in PHASES]
         bench_gain = [at(f, np.abs(channel["gain"][(range_name, phase)]), 100.0) for phase in PHASES]
         out[f"z_{range_name}_kohm_model"] = dial_model.lowest(model_gain) / 1e3
@@ -344,7 +334,7 @@ def figures(model, channel):
         out[f"bw_{range_name}_khz_model"] = dial_model.lowest(
             [model.bandwidth(range_name, phase) for phase in PHASES]) / 1e3
         out[f"bw_{range_name}_khz_bench"] = dial_model.lowest(
-            [channel_bandwidth(f, channel["gain"][(range_name, phase)]) for phase in PHASES]) / 1e3
+            [dial_model.bandwidth(f, channel["gain"][(range_name, phase)]) for phase in PHASES]) / 1e3
         out[f"psrr_{range_name}_db_model"] = dial_model.lowest(
             [model.rejection_db(range_name, phase) for phase in PHASES])
         out[f"psrr_{range_name}_db_bench"] = dial_model.lowest(

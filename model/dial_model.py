@@ -168,6 +168,19 @@ def duty_weighted(density_a, density_b):
     return 0.5 * (np.asarray(density_a) + np.asarray(density_b))
 
 
+def bandwidth(f, gain, reference_hz=100.0):
+    """-3 dB frequency of a transfer against its level at reference_hz,
+    interpolated on a log frequency axis."""
+    f = np.asarray(f, dtype=float)
+    magnitude = np.abs(gain)
+    level = np.interp(math.log(reference_hz), np.log(f), magnitude) / math.sqrt(2)
+    below = np.nonzero((magnitude < level) & (f > reference_hz))[0]
+    if below.size == 0:
+        raise ModelError(f"no -3 dB point up to {f[-1]:g} Hz")
+    k = below[0]
+    return math.exp(np.interp(level, magnitude[k - 1:k + 1][::-1], np.log(f[k - 1:k + 1])[::-1]))
+
+
 def lowest(values):
     """Worst of a figure that must be high (bandwidth, rejection)."""
     if not values:
@@ -218,15 +231,7 @@ class Channel:
         return self.blocks["filter"]["gain"] * self._front_end(range_name, phase, 0.0, 1.0)
 
     def bandwidth(self, range_name, phase, reference_hz=100.0):
-        magnitude = np.abs(self.transimpedance(range_name, phase))
-        level = np.interp(math.log(reference_hz), np.log(self.f), magnitude)
-        below = np.nonzero((magnitude < level / math.sqrt(2)) & (self.f > reference_hz))[0]
-        if below.size == 0:
-            raise ModelError(f"no -3 dB point on the {range_name} range up to {self.f[-1]:g} Hz")
-        k = below[0]
-        x = np.log(self.f[k - 1:k + 1])
-        y = magnitude[k - 1:k + 1]
-        return math.exp(np.interp(level / math.sqrt(2), y[::-1], x[::-1]))
+        return bandwidth(self.f, self.transimpedance(range_name, phase), reference_hz)
 
     def supply_gain(self, range_name, phase):
         """out per vdd: through the OTA, closed by the loop, and through the
@@ -267,7 +272,7 @@ class Channel:
     def duty_weighted_density(self):
         return duty_weighted(self.static_density("a"), self.static_density("b"))
 
-    def switched_density(self, clock_hz, cycling=1.0, f=None):
+    def switched_density(self, clock_hz, cycling=1.0):
         """Input-referred density with both pairs switched at clock_hz."""
         parts_a, parts_b = self.noise_parts("a"), self.noise_parts("b")
         rest = sum(duty_weighted(parts_a[key], parts_b[key])
