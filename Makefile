@@ -46,7 +46,7 @@ transfer: layout
 
 # typical curves of the datasheet at tt, plotted into doc/
 DATASHEET = sweeps/datasheet.toml
-DATASHEET_BENCHES = datasheet_transimpedance datasheet_psrr datasheet_ripple model
+DATASHEET_BENCHES = datasheet_ripple model
 
 datasheet: layout-image
 	mkdir -p build

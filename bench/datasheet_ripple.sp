@@ -2,7 +2,7 @@ dial output ripple on the low range with the clock running, zero and full-scale 
 .include ip/dial_ota.spice
 .include ip/dial.spice
 .include bench/fixture.spice
-.include bench/datasheet_drive.spice
+.include bench/channel_drive.spice
 .param range_high=0
 vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)

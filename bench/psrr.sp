@@ -3,13 +3,10 @@ dial supply rejection at 100 kHz, static phases, zero and full-scale input
 .include ip/dial.spice
 .include bench/fixture.spice
 .include bench/static_phase.spice
-xdut vdd 0 iin vref ibias clk rng out dial
+.include bench/channel_drive.spice
 .param phase=0 range_high=1 iin_dc=0
 vdd vdd 0 dc {vdd} ac 1
 vclk clks 0 {phase*vdd}
-rclk clks clk 200
-vrng rngs 0 {range_high*vdd}
-rrng rngs rng 10k
 isen vref iin dc {iin_dc}
 
 .control

@@ -293,7 +293,9 @@ Typical curves
 
 The plots below are made by ``make datasheet`` (``sweeps/datasheet.toml`` and
 the ``model`` bench, through ``signoff sim`` at tt, drawn by ``doc/plots.py``),
-with dial_inpair extracted and the other blocks from their schematics. Each
+with dial_inpair extracted and the other blocks from their schematics. The
+noise, transimpedance and supply rejection curves come from the whole-channel
+deck of the ``model`` bench, the ripple from ``datasheet_ripple``. Each
 plot names its run in its footnote.
 
 .. figure:: noise.png

@@ -23,6 +23,8 @@ RANGES = {"high": "1 Mohm range", "low": "100 kohm range"}
 PAIRS = {"a": "phase a (clk low)", "b": "phase b (clk high)"}
 COLOURS = {"high": "tab:blue", "low": "tab:orange"}
 STYLES = {"a": "-", "b": "--"}
+RANGE_LEVELS = {"high": 1, "low": 0}
+PAIR_LEVELS = {"a": 0, "b": 1}
 
 NOISE_HEADER = "frequency_hz,phase_a_a_per_rthz,phase_b_a_per_rthz,switched_a_per_rthz"
 
@@ -42,6 +44,18 @@ def read_wrdata(path, names, span):
         raise DataError(f"{path}:{lines[0][0]}: header {' '.join(header)!r}, expected {' '.join(names)!r}")
     rows = [(number, line.split()) for number, line in lines[1:]]
     return _columns(path, names, rows, span)
+
+
+def read_transfer(path, span):
+    """Frequency and complex v(out) of a wrdata file of one complex vector."""
+    lines = _lines(path)
+    header = lines[0][1].split()
+    if header != ["frequency", "v(out)", "v(out)"]:
+        raise DataError(f"{path}:{lines[0][0]}: header {' '.join(header)!r}, "
+                        "expected the frequency and the real and imaginary v(out)")
+    rows = [(number, line.split()) for number, line in lines[1:]]
+    columns = _columns(path, ["frequency", "real", "imaginary"], rows, span)
+    return columns["frequency"], columns["real"] + 1j * columns["imaginary"]
 
 
 def read_noise_csv(path, span=(1.0, 1e4)):
@@ -178,23 +192,24 @@ def read_runs(runs, config_path, log):
         return Path(runs) / bench / CORNER, f"make datasheet, {config_path}, {bench} at {corner}; {note}"
 
     curves = {}
-    folder, footnote = run("datasheet_transimpedance")
-    curves["transimpedance"] = footnote, {
-        (range_name, pair): read_wrdata(folder / f"transimpedance_{range_name}_{pair}.dat",
-                                        ["frequency", "zt_ohm"], (10, 1e7))
-        for range_name in RANGES for pair in PAIRS}
-
-    folder, footnote = run("datasheet_psrr")
-    curves["psrr"] = footnote, {
-        (range_name, pair): read_wrdata(folder / f"psrr_{range_name}_{pair}.dat",
-                                        ["frequency", "psrr_db"], (10, 1e7))
-        for range_name in RANGES for pair in PAIRS}
+    # the model bench's own run of the whole channel gives both frequency curves
+    folder, footnote = run("model")
+    curves["noise"] = footnote, read_noise_csv(folder / "model_noise.csv")
+    transimpedance, rejection = {}, {}
+    for range_name, range_level in RANGE_LEVELS.items():
+        for pair, phase_level in PAIR_LEVELS.items():
+            state = f"{range_level}{phase_level}"
+            frequency, gain = read_transfer(folder / f"channel_gain_{state}.txt", (10, 1e7))
+            transimpedance[range_name, pair] = {"frequency": frequency, "zt_ohm": np.abs(gain)}
+            frequency, supply = read_transfer(folder / f"channel_supply_{state}.txt", (10, 1e7))
+            rejection[range_name, pair] = {"frequency": frequency,
+                                           "psrr_db": -20 * np.log10(np.abs(supply))}
+    curves["transimpedance"] = footnote, transimpedance
+    curves["psrr"] = footnote, rejection
 
     folder, footnote = run("datasheet_ripple")
     curves["ripple"] = footnote, read_wrdata(folder / "ripple.dat", ["time", "v(out)"], (0, 24e-6))
 
-    folder, footnote = run("model")
-    curves["noise"] = footnote, read_noise_csv(folder / "model_noise.csv")
     return curves
 
 

@@ -37,6 +37,23 @@ def test_wrdata_garbled_or_missing_fails(case, message):
         plots.read_wrdata(CASES / case, ZT, (10, 1e7))
 
 
+def test_transfer_joins_real_and_imaginary():
+    frequency, gain = plots.read_transfer(CASES / "transfer_good.txt", (10, 1e7))
+    assert frequency.tolist() == [1, 1e4, 1e7]
+    assert gain.tolist() == [-1e6, -5e5 + 5e5j, 30 - 40j]
+    assert np.abs(gain)[2] == 50
+
+
+@pytest.mark.parametrize("case, message", [
+    ("transfer_real_only.txt", "expected the frequency and the real and imaginary v\\(out\\)"),
+    ("transimpedance_good.dat", "header"),
+    ("no_such_transfer.txt", "is missing"),
+])
+def test_transfer_garbled_or_missing_fails(case, message):
+    with pytest.raises(plots.DataError, match=message):
+        plots.read_transfer(CASES / case, (10, 1e7))
+
+
 def test_noise_csv_reads_its_columns():
     noise = plots.read_noise_csv(CASES / "noise_good.csv")
     assert noise["frequency_hz"].tolist() == [1, 100, 1e4]
@@ -117,5 +134,5 @@ def test_missing_run_fails_with_a_message():
         cwd=ROOT, capture_output=True, text=True, timeout=60,
     )
     assert result.returncode == 1
-    assert "transimpedance_high_a.dat is missing" in result.stderr
+    assert "model_noise.csv is missing" in result.stderr
     assert not (CASES / "no_runs").exists()

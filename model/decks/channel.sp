@@ -5,13 +5,10 @@ whole channel in each static phase: offsets, transimpedance, supply transfer, in
 .include ip/dial.spice
 .include bench/fixture.spice
 .include bench/static_phase.spice
-xdut vdd 0 iin vref ibias clk rng out dial
+.include bench/channel_drive.spice
 .param phase=0 range_high=1
 vdd vdd 0 dc {vdd} ac 0
 vclk clks 0 {phase*vdd}
-rclk clks clk 200
-vrng rngs 0 {range_high*vdd}
-rrng rngs rng 10k
 isen vref iin dc 0 ac 0
 
 .control
