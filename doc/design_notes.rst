@@ -1187,10 +1187,11 @@ Netlist rule check
 ------------------
 
 tools/check_netlists.py was cut from 500 to 207 lines. It keeps the rules that
-the circuits need: kit devices and own subcircuits only, no m= on an own
-subcircuit, w, l and junction areas on every MOSFET, and plain capacitors only
+the circuits need: kit devices and own subcircuits only, no m= on any instance,
+w, l and junction areas on every MOSFET, and plain capacitors only
 in a subcircuit's wire-load group, each at most 1 pF to one of its nodes, with
 an unreadable or unparsed file failing. The control-card, naming, passive-size
-and include rules went with their cases. It no longer flags m= on a kit
-device, other dot cards, or an instance with the wrong node count, which
-ngspice rejects when a bench runs.
+and include rules went with their cases. It no longer flags other dot cards
+or an instance with the wrong node count, which ngspice rejects when a bench
+runs. The first cut also let m= pass on a kit device, although copies made with
+m= share one mismatch draw there too, so the rule again covers every instance.

@@ -20,7 +20,7 @@ BAD_CASES = {
     "bad_element": ("element", {4, 5, 7}),
     "bad_instance": ("instance", {6, 7}),
     "bad_mosfet": ("mosfet", {2, 4, 5}),
-    "bad_multiplier": ("multiplier", {7, 9}),
+    "bad_multiplier": ("multiplier", {6, 7, 9}),
     "bad_wireload": ("wireload", {3, 7, 8, 9, 10, 11, 12, 18, 22}),
     "bad_unclosed": ("syntax", {1}),
     "bad_stray_ends": ("syntax", {4}),

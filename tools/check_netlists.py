@@ -132,6 +132,9 @@ class Checker:
                 self.report(path, line, "syntax", f"unparsed line: '{text}'")
             elif letter == "x":
                 target = positional[-1].lower()
+                for key in MULTIPLIERS & parameters.keys():
+                    self.report(path, line, "multiplier", f"{name} carries {key}={parameters[key]}; "
+                                "repeat the instance so that each copy draws its own mismatch")
                 if subckt:
                     subckt.nodes.update(node.lower() for node in positional[:-1])
                 missing = [key for key in MOSFET_PARAMETERS if key not in parameters]
@@ -159,9 +162,6 @@ class Checker:
             if target not in self.subckts:
                 self.report(path, line, "instance", f"{name} names {target}, which is neither "
                             "a kit device nor a subcircuit under the folder")
-            for key in MULTIPLIERS & parameters.keys():
-                self.report(path, line, "multiplier", f"{name} carries {key}={parameters[key]}; "
-                            "repeat the instance so that each copy draws its own mismatch")
 
     def check_wire_loads(self, path, subckt):
         for line, name, positional, parameters in subckt.capacitors:
