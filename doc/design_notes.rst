@@ -146,10 +146,18 @@ step passed". ``signoff run signoff/dial.toml`` gave SIGNOFF PASS (spec
 25 s, faults 40 s). The model bench takes about 18 s a corner. An earlier run of
 the same kind, on commit 10a28ac, took 1657 s and 211 CPU-minutes and failed on
 the new fault (see the planted fault below). The last run before the model
-(commit 0a5b6e1) had taken 1671 s and 217 CPU-minutes, so with the 1 mV offset sweep
-the whole run came out 10 CPU-minutes shorter despite the fault's 150 extra
-runs and the model bench. The spread between repeated runs was not measured. The 200 CPU-minutes that keep a
-2-core machine inside CI's two hours are exceeded by about 4%.
+(commit 0a5b6e1) had taken 1671 s and 217 CPU-minutes.
+
+After the datasheet's curves moved into the model bench, four benches took the
+channel's drive from one include and the netlist check again flagged m= on
+kit devices, ``.ci/run`` on a clean clone of commit 493d465 took 1766 s
+(29.4 min) and 225 CPU-minutes, with both configurations at SIGNOFF PASS and
+every figure of the datasheet's table the same as in the 75bbec3 run. Those
+changes left every netlist that CI simulates as it was, so the 18 CPU-minutes
+between the two runs are most likely the spread between repeated runs on this
+machine. The 200
+CPU-minutes that keep a 2-core machine inside CI's two hours are exceeded by 4
+to 13%.
 
 Handover without precharge
 --------------------------
