@@ -26,6 +26,7 @@ vclk clk_src 0 pwl(
 + 6400n 0 6405n {vdd} 6429n {vdd} 6434n 0
 + 8500n 0 8505n {vdd})
 rclk clk_src clk 200
+vpd pd 0 0
 
 .include bench/clkdrv_load.spice
 

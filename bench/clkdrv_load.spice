@@ -4,7 +4,7 @@ vaux aux 0 {vdd}
 vhigh high 0 1.3
 vref ref 0 0.45
 
-xdut vdd 0 clk rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_clkdrv
+xdut vdd 0 clk pd rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_clkdrv
 
 xload_ta high tail_a_n high aux sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xload_tb high tail_b_n high aux sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -18,6 +18,7 @@ vclk clk_src 0 pwl(
 + 3000n 0 3002n {vdd} {3002n + (runt_ns - 2)*1n} {vdd} {3004n + (runt_ns - 2)*1n} 0
 + 3500n 0)
 rclk clk_src clk 200
+vpd pd 0 0
 
 .include bench/clkdrv_load.spice
 
