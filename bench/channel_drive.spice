@@ -1,6 +1,9 @@
-* the channel with its clock and range select fed through their source impedances.
+* the channel with its clock, range select and power-down fed through their source
+* impedances, power-down held low.
 * the deck sets range_high and drives clks
-xdut vdd 0 iin vref ibias clk rng out dial
+xdut vdd 0 iin vref ibias clk rng pd out dial
 rclk clks clk 200
 vrng rngs 0 {range_high*vdd}
 rrng rngs rng 10k
+vpds pds 0 0
+rpd pds pd 10k

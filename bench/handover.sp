@@ -2,12 +2,14 @@ dial input-stage handover, clocked, low range, zero input
 .include ip/dial_ota.spice
 .include ip/dial.spice
 .include bench/fixture.spice
-xdut vdd 0 iin vref ibias clk rng out dial
+xdut vdd 0 iin vref ibias clk rng pd out dial
 vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clks clk 200
 vrng rngs 0 0
 rrng rngs rng 10k
+vpds pds 0 0
+rpd pds pd 10k
 isen vref iin dc 0
 
 .control

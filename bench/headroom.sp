@@ -39,7 +39,7 @@ foreach range 1 0
       let ibias_margin = v(vdd) - v(ibias)
       let follower_vsd = v(vdd) - v(out)
       let vota = v(xdut.vota)
-      let stage2_sat = vota - @m.xdut.xota.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+      let stage2_sat = vota - @m.xdut.xota.xstage.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
       let idle_rest = 1e3*abs(idle - v(vref))
       echo "vsg_pair_v = $&vsg_pair"
       echo "switch_mv = $&switch_mv"

@@ -1,53 +1,25 @@
 dial ripple against a known pair offset difference, low range
 .include ip/dial.spice
 .include bench/fixture.spice
-xdut vdd 0 iin vref ibias clk rng out dial
+xdut vdd 0 iin vref ibias clk rng pd out dial
 vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clks clk 200
 vrng rngs 0 0
 rrng rngs rng 10k
+vpds pds 0 0
+rpd pds pd 10k
 isen vref iin pwl(0 0 10u 0 10.01u 3u)
 
 * measurement copies of dial_ota and dial_inpair, in which a source in
 * series with the gates of pair a's inp units sets a known offset of pair a
-.subckt dial_ota vdd vss pbias inp inn vota vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n
+.subckt dial_ota vdd vss pbias inp inn vota vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n pd pd_n
 
 xin vdd vss pbias inp inn dp dn vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_inpair_shift
-
-* mirror load, diode on the inn side, long for low 1/f noise
-xl1 dn dn vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xl2 dp dn vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
-
-* second stage, weak inversion so vota reaches 0.085 V saturated
-xm2a vota dp vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2b vota dp vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2c vota dp vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2d vota dp vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-
-* second-stage load, eight lvt units for 20 uA
-xp1 vota pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp2 vota pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp3 vota pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp4 vota pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp5 vota pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp6 vota pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp7 vota pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp8 vota pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* miller capacitor, 30 pF for about 1 MHz gain-bandwidth
-xcc dp mz sky130_fd_pr__cap_mim_m3_1 w=122 l=122
-
-* first-stage output capacitor, 2 pF, holds down the spike that a pair's well
-* edge couples into dp through the drain junctions
-xcp dp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-
-* nulling resistor, 7.5 kohm, above 1.5/gm2 at the lowest gm2
-xrz mz vota vss sky130_fd_pr__res_high_po w=0.69 l=15.0
+xstage vdd vss pbias vref dp dn vota pd pd_n dial_stage2
 
 * wire loads
 cw1 vota vss 30f
-cw2 mz vss 10f
 .ends dial_ota
 
 .subckt dial_inpair_shift vdd vss pbias inp inn dp dn vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n

@@ -2,12 +2,14 @@ dial main function, supply ramp and running clock, both ranges at 30% and 100% o
 .include ip/dial_ota.spice
 .include ip/dial.spice
 .include bench/fixture.spice
-xdut vdd 0 iin vref ibias clk rng out dial
+xdut vdd 0 iin vref ibias clk rng pd out dial
 vdd vdd 0 pwl(0 0 5u {vdd})
 vclk clks 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clks clk 200
 vrng rngs 0 pwl(0 {vdd} 203u {vdd} 203.005u 0)
 rrng rngs rng 10k
+vpds pds 0 0
+rpd pds pd 10k
 
 * each plateau settles 5.3 time constants before its two-period average
 isen vref iin pwl(0 0 71u 0 71.01u 90n 137u 90n 137.01u 300n 204u 300n 204.01u 900n

@@ -3,13 +3,15 @@ dial input noise current, high range, duty-weighted over the static phases
 .include ip/dial.spice
 .include bench/fixture.spice
 .include bench/static_phase.spice
-xdut vdd 0 iin vref ibias clk rng out dial
+xdut vdd 0 iin vref ibias clk rng pd out dial
 .param phase=0
 vdd vdd 0 {vdd}
 vclk clks 0 {phase*vdd}
 rclk clks clk 200
 vrng rngs 0 {vdd}
 rrng rngs rng 10k
+vpds pds 0 0
+rpd pds pd 10k
 isen vref iin dc 0 ac 1
 
 .control

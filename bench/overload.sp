@@ -2,12 +2,14 @@ dial overload recovery, 3 uA on the low range, range to high, then 300 nA
 .include ip/dial_ota.spice
 .include ip/dial.spice
 .include bench/fixture.spice
-xdut vdd 0 iin vref ibias clk rng out dial
+xdut vdd 0 iin vref ibias clk rng pd out dial
 vdd vdd 0 {vdd}
 vclk clks 0 0
 rclk clks clk 200
 vrng rngs 0 pwl(0 0 20u 0 20.005u {vdd})
 rrng rngs rng 10k
+vpds pds 0 0
+rpd pds pd 10k
 isen vref iin pwl(0 0 1u 0 1.01u 3u 30u 3u 30.01u 300n)
 
 .control

@@ -1,11 +1,11 @@
-.subckt dial vdd vss iin vref ibias clk rng out
+.subckt dial vdd vss iin vref ibias clk rng pd out
 
-xbias vdd vss ibias pbias dial_bias
-xclk vdd vss clk rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_clkdrv
-xota vdd vss pbias vref iin vota vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_ota
+xbias vdd vss ibias pd pbias pd_buf pd_buf_n dial_bias
+xclk vdd vss clk pd_buf rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_clkdrv
+xota vdd vss pbias vref iin vota vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n pd_buf pd_buf_n dial_ota
 xfb vdd vss iin vota vsense rng dial_feedback
-xfilt vdd vss pbias vsense out dial_filter
-xclamp vdd vss pbias iin vref vota dial_clamp
+xfilt vdd vss pbias vsense out pd_buf dial_filter
+xclamp vdd vss pbias iin vref vota pd_buf_n dial_clamp
 
 * vref decoupling beside the input stage, 20 pF
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
@@ -21,4 +21,6 @@ cw7 tail_b_n vss 20f
 cw8 pre_a_n vss 20f
 cw9 pre_b_n vss 20f
 cw10 iin vss 30f
+cw11 pd_buf vss 40f
+cw12 pd_buf_n vss 30f
 .ends dial

@@ -1,7 +1,9 @@
-.subckt dial_clamp vdd vss pbias inn vref vota
+.subckt dial_clamp vdd vss pbias inn vref vota pd_n
 
-* Every clamp device sits in one p-well on vref inside a deep n-well on vdd,
-* so no junction of the clamp is biased while the loop holds inn at vref.
+* the switch and the diode sit in a p-well on vref inside a deep n-well on
+* vdd, so none of their junctions is biased while the loop holds inn at vref.
+* the reference, sense and driver nmos sit in the substrate on vss, because
+* their sources would forward-bias into a well on vref.
 
 * series switch, closed only while vota is near vss, so the diode neither
 * leaks nor loads inn in normal operation
@@ -22,13 +24,18 @@ xnr ref ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 xns sense ref vota vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xps sense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* switch driver, long to limit the current while sense passes mid-supply
-xgn gate sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* switch driver, nand of sense and pd_n, so the switch is also closed in
+* power-down and a sensor current beyond the range cannot lift inn toward vdd.
+* long to limit the current while sense passes mid-supply
+xgn gate sense gate_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgnp gate_mid pd_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgp gate sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgpp gate pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads
 cw1 diode vss 20f
 cw2 gate vss 5f
 cw3 ref vss 5f
 cw4 sense vss 5f
+cw5 gate_mid vss 1f
 .ends dial_clamp

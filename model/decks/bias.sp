@@ -1,7 +1,8 @@
 dial_bias alone: pbias level, noise and supply transfer
 .include @header@
 .include @netlist@
-xbias vdd 0 ibias pbias dial_bias
+xbias vdd 0 ibias pd pbias pd_buf pd_buf_n dial_bias
+vpd pd 0 0
 vdd vdd 0 dc {vdd} ac 1
 
 * ibias pin as in the channel's fixture

@@ -1,7 +1,8 @@
 dial_filter alone: transfer from vsense, supply and bias transfer, output noise
 .include @header@
 .include @netlist@
-xfilt vdd 0 pbias vsense out dial_filter
+xfilt vdd 0 pbias vsense out pd dial_filter
+vpd pd 0 0
 vdd vdd 0 dc {vdd} ac 0
 vpb pbias 0 dc @pbias_v@ ac 0
 vsense vsense 0 dc @vsense_v@ ac 0

@@ -3,7 +3,7 @@ dial_ota alone in each static phase: offset, gain, supply and bias transfer, inp
 .include @netlist@
 .include ip/dial_ota.spice
 .param phase=0 pbias_v=@pbias_v@ c_load=@c_load@
-xota vdd 0 pbias inp inn vota vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_ota
+xota vdd 0 pbias inp inn vota vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n pd pd_n dial_ota
 vdd vdd 0 dc {vdd} ac 0
 vpb pbias 0 dc {pbias_v} ac 0
 vref vref 0 0.45
@@ -24,6 +24,8 @@ btail_a tail_a_n 0 v = ({phase})*v(vdd)
 btail_b tail_b_n 0 v = ({1-phase})*v(vdd)
 bpre_a pre_a_n 0 v = v(vdd)
 bpre_b pre_b_n 0 v = v(vdd)
+bpd pd 0 v = 0
+bpd_n pd_n 0 v = v(vdd)
 
 .control
 set wr_singlescale
@@ -35,7 +37,7 @@ foreach phase 0 1
   reset
   op
   let offset = v(inn) - v(inp)
-  let i_tail = @m.xota.xl1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xota.xl2.msky130_fd_pr__nfet_01v8_lvt[id]
+  let i_tail = @m.xota.xstage.xl1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xota.xstage.xl2.msky130_fd_pr__nfet_01v8_lvt[id]
   if $phase = 0
     let v_switch = v(xota.xin.tail) - v(xota.xin.csa)
   else
