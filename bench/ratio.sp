@@ -19,6 +19,12 @@ foreach phase 0 1
   op
   let level = v(out)
   set high_zero = $&level
+  let offset = 1000*(v(iin) - v(vref))
+  if $phase eq 0
+    echo "input_offset_a_mv = $&offset"
+  else
+    echo "input_offset_b_mv = $&offset"
+  end
   alterparam iin_dc = 90e-9
   reset
   op
