@@ -1,8 +1,16 @@
 .PHONY: main test netlists signoff crossings runts layout layout-image transfer datasheet characteristics
 
-main:
-	@echo "make main: the main bench (bench/main.sp, 231 us of simulated time) at tt on one core, silent for about 4 to 7 minutes"
-	signoff sim signoff/dial.toml main --corner tt
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+GDS = build/gds/dial_inpair.gds
+
+main: $(GDS)
+	@echo "make main: the main bench (bench/main.sp) at tt on one core, silent for about 4 to 7 minutes"
+	@signoff sim signoff/dial.toml main --corner tt --out build/main > build/main.log 2>&1 || \
+		{ cat build/main.log; echo "make main: signoff sim failed, log in build/main.log"; exit 1; }
+	@python3 tools/figures.py --need gain_error_pct build/main/spec/main/tt/run.log
+	@grep '^row ' build/main.log
+	@echo "full output in build/main.log, the run in build/main/spec/main/tt"
 
 test:
 	python3 -m pytest -q tests
@@ -10,7 +18,7 @@ test:
 netlists:
 	python3 tools/check_netlists.py ip
 
-signoff:
+signoff: $(GDS)
 	signoff run signoff/dial.toml
 
 # the crossings of supply, temperature, process and passives that the five
@@ -18,29 +26,37 @@ signoff:
 CROSSINGS = ff_hot_1v62,ss_cold_1v98,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc,sf_hot_1v98,sf_hot_1v62,fs_hot_1v98,fs_hot_1v62,fs_hot_highrc,sf_hot_highrc,fs_cold_highrc,sf_cold_highrc
 CROSSING_BENCHES = headroom clkdrv feedback handover ratio bandwidth loop noise psrr ripple overload
 
-crossings:
+crossings: $(GDS)
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 --out build/crossings
 
 # the clock driver's interlock against runts of every width from 3 to 11.95 ns,
 # at the crossing where a runt's end met its start on the next tap and at
 # the longest and shortest phase delays
-runts:
+runts: $(GDS)
 	signoff sim sweeps/runts.toml runts --corner ss_hot_lowrc,ss_cold,ff_cold --samples 2 --out build/runts
 
-MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+# magic writes thousands of lines of box reports, so they go to a log
+$(GDS): layout/dial_inpair.tcl
+	@mkdir -p build
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dial_inpair.tcl < /dev/null > build/layout.log 2>&1; \
+	status=$$?; \
+	if [ $$status -ne 0 ] || [ ! -s $@ ]; then \
+		grep -i -m 10 error build/layout.log || tail -n 5 build/layout.log; echo "layout: magic did not write $@ (exit $$status), log in build/layout.log"; exit 1; \
+	fi
+	@echo "layout: $@, log in build/layout.log"
 
+# an explicit make layout always draws again, as the planted layout faults need
 layout:
-	rm -f build/gds/dial_inpair.gds
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dial_inpair.tcl < /dev/null
-	test -s build/gds/dial_inpair.gds
+	@rm -f $(GDS)
+	@$(MAKE) --no-print-directory $(GDS)
 
-layout-image: layout
+layout-image: $(GDS)
 	klayout -zz -r layout/dial_inpair_png.py
 
 # offset-difference transfer to the low-range ripple, on a schematic copy
 # of the input stage, and the ripple left with no mismatch, extracted
-transfer: layout
+transfer: $(GDS)
 	signoff sim sweeps/inpair_transfer.toml inpair_transfer --schematic --corner $(CORNERS) -j 2 --out build/transfer
 	signoff sim signoff/dial.toml ripple --samples 0 --corner $(CORNERS) -j 2 --out build/glitch
 
@@ -49,7 +65,6 @@ DATASHEET = sweeps/datasheet.toml
 DATASHEET_BENCHES = datasheet_ripple model
 
 datasheet: layout-image
-	mkdir -p build
 	signoff sim $(DATASHEET) $(DATASHEET_BENCHES) --corner tt -j 2 --out build/datasheet > build/datasheet.log 2>&1; \
 	status=$$?; cat build/datasheet.log; exit $$status
 	python3 doc/plots.py --config $(DATASHEET) --runs build/datasheet/spec --log build/datasheet.log
