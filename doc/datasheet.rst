@@ -18,10 +18,11 @@ Linear Analog CMOS IC's", section 3.2.
 
 .. code-block:: text
 
-                    +------------------- dial_feedback --------------------+
+                    +-------------------- dial_feedback --------------------+
                     | cf from inn to vota, shared by both ranges            |
                     | rf_high from inn to fh, rf_low from inn to fl         |
-                    | force gates fh, fl to vota; sense gates fh, fl to vsense |
+                    | force gates fh, fl to vota                            |
+                    | sense gates fh, fl to vsense                          |
                     +-------------------------------------------------------+
                         ^ inn                   ^ vota          | vsense
      iin ---------------+                       |               v

@@ -11,10 +11,11 @@ source and n-well rest at the reference, so the pair's traps are cycled against
 1/f noise without a switch on the input.
 
 ```
-                 +------------------- dial_feedback --------------------+
+                 +-------------------- dial_feedback --------------------+
                  | cf from inn to vota, shared by both ranges            |
                  | rf_high from inn to fh, rf_low from inn to fl         |
-                 | force gates fh, fl to vota; sense gates fh, fl to vsense |
+                 | force gates fh, fl to vota                            |
+                 | sense gates fh, fl to vsense                          |
                  +-------------------------------------------------------+
                      ^ inn                   ^ vota          | vsense
   iin ---------------+                       |               v
