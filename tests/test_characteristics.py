@@ -10,9 +10,22 @@ sys.path.insert(0, str(ROOT / "doc"))
 import characteristics  # noqa: E402
 from characteristics import TableError  # noqa: E402
 
+CORNERS = ["tt", "ss_hot", "ff_cold", "ff_hot"]
+
 
 def rows_by_name():
     return {row["name"]: row for row in characteristics.load_rows(CASES / "config.toml")}
+
+
+def table_rows(text):
+    """Each table row as its list of cells."""
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            rows.append([line[7:]])
+        elif line.startswith("     -"):
+            rows[-1].append(line[7:])
+    return rows
 
 
 def test_rows_follow_the_include_first():
@@ -21,28 +34,93 @@ def test_rows_follow_the_include_first():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_has_the_least_margin_in_either_order(order):
+def test_least_and_greatest_in_either_order(order):
+    values = [("tt sample 1", 9.95), ("tt sample 2", 10.08), ("ss_hot sample 1", -9.97)]
+    assert characteristics.least(values[::order]) == ("ss_hot sample 1", -9.97)
+    assert characteristics.greatest(values[::order]) == ("tt sample 2", 10.08)
+
+
+def test_typical_is_tt_or_the_mean_of_its_samples():
+    assert characteristics.typical([("ss_hot", 5.0), ("tt", 2.0)]) == 2.0
+    samples = [("tt sample 1", 1.0), ("ss_hot sample 1", 9.0), ("tt sample 2", 4.0)]
+    assert characteristics.typical(samples) == 2.5
+    assert characteristics.typical([("ss_hot", 5.0)]) is None
+
+
+def test_cells_of_a_lone_value():
+    assert characteristics.cells([("tt", 92.84)]) == ("", "92.84", "")
+    assert characteristics.cells([("ss_hot", 79.3)]) == ("79.3 (ss_hot)", "not run at tt", "79.3 (ss_hot)")
+
+
+def test_margin_of_each_side():
     ratio = rows_by_name()["ratio"]
-    values = [("tt sample 1", 9.95, "s"), ("tt sample 2", 10.08, "s"), ("tt sample 3", 10.02, "s")]
-    assert characteristics.worst(ratio, values[::order])[:2] == ("tt sample 2", 10.08)
+    assert characteristics.margin(ratio, 10.08) == pytest.approx(0.02)
+    assert characteristics.margin(ratio, 9.8) == pytest.approx(-0.1)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_of_a_lone_maximum(order):
-    gain = rows_by_name()["gain_error"]
-    values = [("ss_hot", 14.6, "s"), ("ff_cold", 3.5, "s")]
-    assert characteristics.worst(gain, values[::order])[:2] == ("ss_hot", 14.6)
+def test_spread_needs_two_samples():
+    assert characteristics.spread([1.0, 2.0, 3.0]) == 1.0
+    with pytest.raises(TableError, match="two samples"):
+        characteristics.spread([1.0])
 
 
 def test_table_of_a_run():
     text = characteristics.table([CASES / "config.toml"], [CASES / "run"])
-    rows = text.split("   * - ")[2:]
-    gain, ratio, agreement, switched = rows
-    assert gain.split("\n     - ")[1:] == ["at most 7 %", "2", "14.6", "ss_hot",
-                                           "schematic, dial_inpair extracted", "met\n"]
-    assert "samples only" in ratio and "10.08" in ratio
-    assert "model, from block simulations" in agreement and agreement.endswith("missed\n")
-    assert switched.endswith("stretch, missed\n") and "36" in switched
+    rows = {cells[0]: cells[1:] for cells in table_rows(text)}
+    assert rows["gain_error"] == ["largest transimpedance error, every corner", "2 (tt)", "2",
+                                  "14.6 (ss_hot)", "%", "at most 7", "schematic, dial_inpair extracted",
+                                  "met"]
+    assert rows["ratio"][:4] == ["3 mismatch samples at tt and ss_hot", "9.95 (tt sample 1)", "10.02",
+                                 "10.08 (tt sample 2)"]
+    assert rows["ratio"][5] == "9.9 to 10.1"
+    assert rows["agreement"][-2:] == ["model, from block simulations", "missed"]
+    assert rows["switched"][3] == "36 (ff_hot)" and rows["switched"][-1] == "stretch, missed"
+
+
+def test_main_figures_of_a_run():
+    text = characteristics.table([CASES / "config.toml"], [CASES / "run"])
+    rows = {cells[0]: cells[1:] for cells in table_rows(text)}
+    assert rows["Transimpedance, high range"][1:5] == ["0.85 (ff_cold)", "0.99", "1.15 (ss_hot)", "Mohm"]
+    assert rows["Transimpedance, low range"][1:5] == ["85 (ff_cold)", "99", "115 (ss_hot)", "kohm"]
+    assert rows["Output level (high_zero)"][1:5] == ["0.93 (ss_hot)", "0.97", "1.01 (ff_cold)", "V"]
+    assert rows["Output level (low_100)"][1:4] == ["0.586 (ss_hot)", "0.674", "0.756 (ff_cold)"]
+    assert "Output level (high_30)" not in rows
+
+
+def test_printed_output_levels_replace_the_measures():
+    lines = characteristics.main_lines(CASES / "levels_run", CORNERS, "schematic")
+    names = [line[0] for line in lines]
+    assert names == ["Transimpedance, high range", "Transimpedance, low range",
+                     "Output level (out_high_full_v)", "Output level (out_high_zero_v)"]
+    assert lines[2][2:5] == ["0.585 (ss_hot)", "0.673", "0.673 (tt)"]
+
+
+def test_input_offset_of_a_run():
+    lines = characteristics.offset_lines(CASES / "run", CORNERS, "schematic")
+    rows = {line[0]: line[1:] for line in lines}
+    assert "3 samples a corner" in rows["Input offset"][0]
+    assert rows["Input offset"][1:4] == ["-2 (ss_hot sample 1)", "1.833", "3 (tt sample 3)"]
+    assert rows["Input offset, mean of the samples"][1:4] == ["-0.25 (ss_hot)", "1.833", "1.833 (tt)"]
+    # phase a spreads more at tt and phase b at ss_hot
+    assert rows["Input offset, standard deviation of the samples"][1:4] == ["1 (tt)", "1", "2 (ss_hot)"]
+
+
+@pytest.mark.parametrize("run, message", [
+    ("short_run", "main at tt: no figure gain_low_kohm"),
+    ("garbled_run", "gain_high_mohm is not a number"),
+    ("unknown_corner_run", "warm is not a corner"),
+    ("no_such_run", "missing"),
+])
+def test_bad_main_run_fails(run, message):
+    with pytest.raises(TableError, match=message):
+        characteristics.main_lines(CASES / run, CORNERS, "schematic")
+
+
+def test_run_without_offsets_fails():
+    with pytest.raises(TableError, match="ratio at tt sample 1: no figure input_offset_b_mv"):
+        characteristics.offset_lines(CASES / "short_run", CORNERS, "schematic")
+    with pytest.raises(TableError, match="missing .*garbled_run/spec/ratio"):
+        characteristics.offset_lines(CASES / "garbled_run", CORNERS, "schematic")
 
 
 @pytest.mark.parametrize("name, message", [

@@ -1,10 +1,23 @@
 include = "tests/cases/characteristics/limits.toml"
 
+[[bench]]
+name = "main"
+deck = "bench/main.sp"
+
+[[bench]]
+name = "ratio"
+deck = "bench/ratio.sp"
+
+[[bench]]
+name = "model"
+command = "python3 model/bench.py"
+
 [[spec]]
 name = "agreement"
 figure = "model.noise_agreement_db"
 max = 1.0
 unit = "dB"
+corners = ["tt", "ff_hot"]
 
 [[spec]]
 name = "switched"
