@@ -1,16 +1,9 @@
+import math
 import os
-
-import pya
+import sys
 
 gds = "build/gds/dial_inpair.gds"
 png = "doc/dial_inpair.png"
-
-if not os.path.isfile(gds):
-    raise SystemExit(f"{gds} is missing; run make layout first")
-
-view = pya.LayoutView()
-view.load_layout(gds, 0)
-view.max_hier()
 
 # kit layers worth seeing, colour by purpose
 layers = {
@@ -24,19 +17,58 @@ layers = {
     (89, 44): ("capm", 0xFFA000, 0),
     (71, 20): ("met4", 0x8040C0, 1),
 }
-view.clear_layers()
-for (layer, datatype), (name, colour, hollow) in layers.items():
-    props = pya.LayerPropertiesNode()
-    props.source = f"{layer}/{datatype}@1"
-    props.name = name
-    props.fill_color = colour
-    props.frame_color = colour
-    props.dither_pattern = 1 if hollow else 5
-    view.insert_layer(view.end_layers(), props)
 
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.zoom_fit()
-view.save_image_with_options(png, 400, 1100, 0, 0, 0, pya.DBox(), False)
-print(f"generated {png} from {gds}")
+
+def scale_length(width_um):
+    """The longest of 1, 2 and 5 times a power of ten that fits in a quarter of the width."""
+    if not width_um > 0:
+        raise ValueError(f"width {width_um!r} um, expected a positive width")
+    quarter = width_um / 4
+    decade = 10 ** math.floor(math.log10(quarter))
+    return max(step * decade for step in (1, 2, 5) if step * decade <= quarter)
+
+
+def main():
+    import pya
+
+    # klayout ends with status 0 and prints nothing for SystemExit with a message
+    if not os.path.isfile(gds):
+        print(f"{gds} is missing, run make layout first", file=sys.stderr)
+        sys.exit(1)
+
+    view = pya.LayoutView()
+    view.load_layout(gds, 0)
+    view.max_hier()
+
+    view.clear_layers()
+    for (layer, datatype), (name, colour, hollow) in layers.items():
+        props = pya.LayerPropertiesNode()
+        props.source = f"{layer}/{datatype}@1"
+        props.name = name
+        props.fill_color = colour
+        props.frame_color = colour
+        props.dither_pattern = 1 if hollow else 5
+        view.insert_layer(view.end_layers(), props)
+
+    # scale bar under the cell, with room kept for it below the drawing
+    box = view.cellview(0).cell.dbbox()
+    length = scale_length(box.width())
+    gap = 0.04 * box.height()
+    bar = pya.Annotation()
+    bar.p1 = pya.DPoint(box.left, box.bottom - gap)
+    bar.p2 = pya.DPoint(box.left + length, box.bottom - gap)
+    bar.fmt = f"{length:g} um"
+    bar.style = pya.Annotation.StyleRuler
+    view.insert_annotation(bar)
+
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.set_config("ruler-color", "#000000")
+    view.zoom_box(pya.DBox(box.left, box.bottom - 3 * gap, box.right, box.top).enlarged(0.02 * box.width(), 0))
+    view.save_image_with_options(png, 400, 1100, 0, 0, 0, pya.DBox(), False)
+    print(f"generated {png} from {gds} with a {length:g} um scale bar")
+
+
+if __name__ == "__main__":
+    main()
