@@ -64,10 +64,15 @@ transfer: $(GDS)
 DATASHEET = sweeps/datasheet.toml
 DATASHEET_BENCHES = datasheet_ripple model
 
+# the commit names the run in every plot's footnote, marked dirty for an uncommitted tree
+DATASHEET_COMMIT = $(shell git describe --always --dirty 2> /dev/null)
+
 datasheet: layout-image
+	test -n "$(DATASHEET_COMMIT)" || { echo "make datasheet needs a git checkout to name its run"; exit 1; }
 	signoff sim $(DATASHEET) $(DATASHEET_BENCHES) --corner tt -j 2 --out build/datasheet > build/datasheet.log 2>&1; \
 	status=$$?; cat build/datasheet.log; exit $$status
-	python3 doc/plots.py --config $(DATASHEET) --runs build/datasheet/spec --log build/datasheet.log
+	python3 doc/plots.py --config $(DATASHEET) --runs build/datasheet/spec --log build/datasheet.log \
+		--label "make datasheet on commit $(DATASHEET_COMMIT)"
 
 # the datasheet's table of every row, from the build/signoff folders that a
 # whole sign-off of both configurations leaves; RUN names that run

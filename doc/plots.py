@@ -14,6 +14,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from dial_model import ModelError, integrate_density  # noqa: E402
+
 CONFIG = "sweeps/datasheet.toml"
 RUNS = "build/datasheet/spec"
 LOG = "build/datasheet.log"
@@ -27,6 +30,8 @@ RANGE_LEVELS = {"high": 1, "low": 0}
 PAIR_LEVELS = {"a": 0, "b": 1}
 
 NOISE_HEADER = "frequency_hz,phase_a_a_per_rthz,phase_b_a_per_rthz,switched_a_per_rthz"
+NOISE_ROW = "noise_high"
+NOISE_BAND = (1.0, 1e4)
 
 # windows of the ripple deck's measures, zero input and full scale
 RIPPLE_WINDOWS = {"zero input": (7e-6, 10e-6), "full scale, 3 uA": (21e-6, 24e-6)}
@@ -161,6 +166,34 @@ def corner_note(config, corner):
     raise DataError(f"corner {corner} is not in the configuration")
 
 
+def noise_limit(config):
+    """The specification's limit on the integrated input noise, in pA."""
+    for row in config["spec"]:
+        if row.get("name") == NOISE_ROW:
+            if "max" not in row:
+                raise DataError(f"row {NOISE_ROW} has no max")
+            return float(row["max"])
+    raise DataError(f"the configuration has no row {NOISE_ROW}")
+
+
+def integrated_pa(frequency, density):
+    """rms current in pA over the noise band, from a density in A/sqrt(Hz)."""
+    try:
+        power = integrate_density(frequency, np.asarray(density) ** 2, *NOISE_BAND)
+    except ModelError as error:
+        raise DataError(str(error)) from None
+    return float(np.sqrt(power)) / 1e-12
+
+
+def noise_totals(noise):
+    """Integrated noise of each curve, and the duty-weighted figure of the two phases, in pA."""
+    names = NOISE_HEADER.split(",")[1:]
+    totals = {name: integrated_pa(noise["frequency_hz"], noise[name]) for name in names}
+    totals["duty_weighted"] = float(np.sqrt(0.5 * totals["phase_a_a_per_rthz"] ** 2
+                                            + 0.5 * totals["phase_b_a_per_rthz"] ** 2))
+    return totals
+
+
 def value_at(frequency, values, at):
     """A curve's value at one frequency, interpolated on a log frequency axis."""
     return float(np.interp(np.log10(at), np.log10(frequency), values))
@@ -180,7 +213,7 @@ def ripple_about_mean(time, value, start, stop):
     return time, value - mean, mean
 
 
-def read_runs(runs, config_path, log):
+def read_runs(runs, config_path, log, label):
     config = load_config(config_path)
     benches = {bench["name"] for bench in config["bench"]}
     note = netlist_note(log, config["cells"])
@@ -189,12 +222,15 @@ def read_runs(runs, config_path, log):
     def run(bench):
         if bench not in benches:
             raise DataError(f"{config_path} lists no bench {bench}")
-        return Path(runs) / bench / CORNER, f"make datasheet, {config_path}, {bench} at {corner}; {note}"
+        return Path(runs) / bench / CORNER, f"{label}: {config_path}, {bench} at {corner}; {note}"
 
     curves = {}
     # the model bench's own run of the whole channel gives both frequency curves
     folder, footnote = run("model")
-    curves["noise"] = footnote, read_noise_csv(folder / "model_noise.csv")
+    noise = read_noise_csv(folder / "model_noise.csv")
+    noise["totals_pa"] = noise_totals(noise)
+    noise["limit_pa"] = noise_limit(config)
+    curves["noise"] = footnote, noise
     transimpedance, rejection = {}, {}
     for range_name, range_level in RANGE_LEVELS.items():
         for pair, phase_level in PAIR_LEVELS.items():
@@ -284,7 +320,13 @@ def plot_noise(footnote, curve, path):
     for name, label, style in [("phase_a_a_per_rthz", "phase a, static .noise", "-"),
                                ("phase_b_a_per_rthz", "phase b, static .noise", "--"),
                                ("switched_a_per_rthz", "switched, model estimate", "-")]:
-        axes.loglog(frequency, curve[name] * 1e15, style, linewidth=1, label=label)
+        axes.loglog(frequency, curve[name] * 1e15, style, linewidth=1,
+                    label=f"{label}: {curve['totals_pa'][name]:.1f} pA rms")
+    # the row limits the integral only, so no density line is drawn
+    weighted = curve["totals_pa"]["duty_weighted"]
+    axes.text(0.02, 0.04, f"1 Hz to 10 kHz, duty-weighted over both phases: {weighted:.1f} pA rms\n"
+              f"limit of row {NOISE_ROW}: {curve['limit_pa']:g} pA rms",
+              transform=axes.transAxes, ha="left", va="bottom", fontsize=7)
     from matplotlib.ticker import FuncFormatter
 
     # plain numbers at 1, 2, 3 and 5, since the densities may span less than two decades
@@ -307,10 +349,11 @@ def main(argv=None):
     parser.add_argument("--runs", default=RUNS, help="spec folder of the signoff sim run")
     parser.add_argument("--log", default=LOG, help="what signoff sim printed")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--label", required=True, help="the run, named in every footnote")
     args = parser.parse_args(argv)
 
     try:
-        curves = read_runs(args.runs, args.config, args.log)
+        curves = read_runs(args.runs, args.config, args.log, args.label)
     except DataError as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1

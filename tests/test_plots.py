@@ -129,10 +129,46 @@ def test_ripple_is_taken_about_the_time_weighted_mean():
 
 def test_missing_run_fails_with_a_message():
     result = subprocess.run(
-        [sys.executable, str(SCRIPT), "--runs", "tests/cases/plots/no_runs",
+        [sys.executable, str(SCRIPT), "--runs", "tests/cases/plots/no_runs", "--label", "a test",
          "--log", "tests/cases/plots/sim_good.txt", "--out", "tests/cases/plots/no_runs"],
         cwd=ROOT, capture_output=True, text=True, timeout=60,
     )
     assert result.returncode == 1
     assert "model_noise.csv is missing" in result.stderr
     assert not (CASES / "no_runs").exists()
+
+
+def test_flat_density_integrates_to_its_band():
+    frequency = np.logspace(0, 4, 81)
+    density = np.full_like(frequency, 0.1e-12)
+    assert plots.integrated_pa(frequency, density) == pytest.approx(0.1 * np.sqrt(9999), rel=1e-9)
+
+
+def test_flicker_density_integrates_to_its_logarithm():
+    frequency = np.logspace(0, 4, 9)
+    density = 2e-12 / np.sqrt(frequency)
+    assert plots.integrated_pa(frequency, density) == pytest.approx(2 * np.sqrt(np.log(1e4)), rel=1e-9)
+
+
+def test_noise_totals_weight_the_phases_alike():
+    noise = plots.read_noise_csv(CASES / "noise_good.csv")
+    totals = plots.noise_totals(noise)
+    a, b = totals["phase_a_a_per_rthz"], totals["phase_b_a_per_rthz"]
+    assert a < b
+    assert totals["duty_weighted"] == pytest.approx(np.sqrt((a * a + b * b) / 2), rel=1e-12)
+    assert a < totals["duty_weighted"] < b
+
+
+def test_noise_band_must_be_covered():
+    frequency = np.logspace(1, 4, 9)
+    with pytest.raises(plots.DataError, match="not 1 to 10000 Hz"):
+        plots.integrated_pa(frequency, np.full_like(frequency, 1e-13))
+
+
+def test_noise_limit_is_the_rows():
+    config = plots.load_config("tests/cases/plots/config_with_model.toml")
+    assert plots.noise_limit(config) == 50
+    with pytest.raises(plots.DataError, match="no row noise_high"):
+        plots.noise_limit({"spec": [{"name": "noise_high_margin", "max": 20}]})
+    with pytest.raises(plots.DataError, match="noise_high has no max"):
+        plots.noise_limit({"spec": [{"name": "noise_high", "min": 20}]})

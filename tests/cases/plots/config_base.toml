@@ -9,3 +9,9 @@ temp = 27
 [[bench]]
 name = "ripple"
 deck = "bench/ripple.sp"
+
+[[spec]]
+name = "noise_high"
+figure = "noise.in_high_pa"
+max = 50
+unit = "pA rms"
