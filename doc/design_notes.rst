@@ -209,10 +209,15 @@ Overload clamp
 
 dial_clamp holds the summing node near vref when the input exceeds full
 scale. A diode of 400 um of nfet_01v8_lvt (four units, l 0.42 um) runs from
-inn to vref through a 10 um lvt switch. Every device of the clamp sits in one
-p-well on vref inside a deep n-well on vdd, so none of its junctions is biased
-while the loop holds inn at vref. The switch closes only when vota falls near
-vss. A common-gate nfet_01v8 with its source on vota, biased from a
+inn to vref through a 10 um lvt switch. The switch and the diode units (xsw and
+xd1 to xd4) have their body on vref and sit in one p-well on vref inside a deep
+n-well on vdd, so none of their junctions is biased while the loop holds inn at
+vref. The reference, sense and driver NMOS (xnr, xns and xgn) have their body on
+vss and sit in the substrate. They must stay out of the p-well, because their
+sources are on vss and vota, below vref. A copy of the clamp with those three
+on vref drew 660 nA from vref at ss_hot and ff_hot through their forward-biased
+source junctions. clamp_leakage measures the current into inn and does not see
+that current. The switch closes only when vota falls near vss. A common-gate nfet_01v8 with its source on vota, biased from a
 weak-inversion diode at 0.25 uA, sinks four times its 0.125 uA pull-up at
 vota = 0, so its drain falls once vota drops below Vt ln 4 (about 33 mV at 0 C
 and 45 mV at 105 C), and an inverter closes the switch. In normal operation

@@ -149,9 +149,12 @@ below did not hold, and each was fixed in the circuit. The runs named are
        1.29 V during the overload.
      - medium
      - dial_clamp: a 400 um lvt diode from inn to vref behind a switch that
-       closes only when vota falls below about 40 mV, every device in one
-       p-well on vref inside a deep n-well. 79.4 us at ss_hot, 48.9 us at
-       ff_hot.
+       closes only when vota falls below about 40 mV. The diode and the switch
+       sit in one p-well on vref inside a deep n-well, and the reference,
+       sense and driver NMOS in the substrate on vss. The clamp recovered in
+       79.4 us at ss_hot and 48.9 us at ff_hot in its design runs (design
+       notes, overload clamp), and in 79.3 us at ss_hot in the ``.ci/run`` on
+       a clean clone of commit 75bbec3.
      - ``overload`` row overload_recovery at ss_hot and ff_hot, ``clamp`` row
        clamp_leakage at every corner.
    * - R2
@@ -226,8 +229,12 @@ Review of the repairs
    * - C2
      - A clamp in the substrate leaks nanoamperes or misses the recovery.
      - high
-     - lvt clamp in a p-well on vref inside a deep n-well, with a series switch
-       that keeps the diode off inn in normal operation. 2.36 pA at ff_hot.
+     - lvt diode and series switch in a p-well on vref inside a deep n-well,
+       the switch keeping the diode off inn in normal operation. The devices
+       that drive the switch sit in the substrate on vss, since their source
+       junctions would conduct into a well on vref. The leakage into inn was
+       2.36 pA at ff_hot in the ``.ci/run`` on a clean clone of commit
+       75bbec3.
      - ``clamp`` row clamp_leakage with 4 mV across it in each direction, at
        every corner.
    * - C3
