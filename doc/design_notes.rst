@@ -1,9 +1,12 @@
 Design notes
 ============
 
-Each note records a failure that was met while the first-cut circuits were
-designed, with its cause and the fix. Figures name the bench and corner that
-gave them. All runs were made with ``signoff sim`` on the schematics.
+Each note records a failure that was met while the circuits were designed,
+with its cause and the fix. A figure of a failure or a repair is the one that
+its run gave at the time, mostly ``signoff sim`` of one bench at one corner on
+the schematics, and names that bench and corner. A figure of the circuit as it
+stands names its run, usually the ``.ci/run`` on a clean clone of commit
+75bbec3, whose worst figures are in the README.
 
 Switch lengths of the lvt PMOS
 ------------------------------
@@ -12,8 +15,8 @@ The first netlist of dial_inpair drew its steering and precharge switches as
 pfet_01v8_lvt with a length of 0.15 um, and ngspice stopped with "could not
 find a valid modelname". The kit's lvt PMOS has no bin under 0.35 um. The
 switches were redrawn at 0.35 um and widened (steering 20 um, precharge 10 um),
-which keeps the steering drop at 5.8 mV at ss_cold and 10.5 mV at ss_hot
-(``headroom``).
+which gave a steering drop of 5.8 mV at ss_cold and 10.5 mV at ss_hot on the
+first cut (``headroom``). In the ``.ci/run`` on a clean clone of commit 75bbec3 the drop is at most 11.3 mV (ss_hot).
 
 Idle-pair leakage at the hot corners
 ------------------------------------
@@ -24,8 +27,10 @@ ss_hot. The idle pair, whose source and well rest at 0.45 V, then saw its drain
 56 nA at ff_hot (``headroom``, row idle_pair_leakage, limit 20 nA). The first
 stage nodes were inside the 0.7 V budget of the architecture, but that budget
 assumed a smaller pair. The mirror was widened to w 48 um at the same length,
-which lowers dn to 0.58 V at ss_hot and the leakage to 12.5 nA (7.4 nA at
-ff_hot). The input noise fell slightly with the lower mirror gm (21.9 pA at tt).
+which lowered dn to 0.58 V at ss_hot and the leakage to 12.5 nA (7.4 nA at
+ff_hot) on the first cut. The input noise fell slightly with the lower mirror
+gm, to 21.9 pA at tt. The mirror later moved to lvt devices (idle-pair leakage
+at fs and 105 C, below).
 
 Handover glitch
 ---------------
@@ -58,11 +63,13 @@ Biased by a copy of the 2.5 uA lvt unit of pbias, the starving device's own
 drain junction loaded each stage and td reached 12 to 13 ns at tt, above the
 10 ns that the handover allows at ss_cold. A smaller local NMOS mirror was kicked
 by about 50 mV at every edge, and the three delays came out unequal (10.4, 12.1
-and 12.4 ns). Each delay is now an inverter driving about 49 kohm of res_high_po
-into 132 fF of MIM, followed by a restoring inverter whose threshold stays
-between 0.47 and 0.53 of vdd. td lies between 3.3 ns (ff_cold) and 9.0 ns
-(ss_hot), the three delays agree within 4%, and pbias is not used inside the
-block (``clkdrv``).
+and 12.4 ns). Each delay then became an inverter driving about 49 kohm of
+res_high_po into 132 fF of MIM, followed by a restoring inverter whose threshold
+stayed between 0.47 and 0.53 of vdd. In that version td lay between 3.3 ns
+(ff_cold) and 9.0 ns (ss_hot) and the three delays agreed within 4%
+(``clkdrv``). Each delay was later split into two rc half-delays of about
+21 kohm (phase delay against process skew, below). pbias is still not used
+inside the block.
 
 Precharge decode
 ----------------
@@ -82,12 +89,12 @@ phase table exactly.
 Noise by device
 ---------------
 
-The ``noise`` bench gives 21.9 pA rms at tt on the high range from 1 Hz to
-10 kHz, duty-weighted over the two static phases with the sensor's 10 Mohm
-noiseless. A run of the same deck with a summary for each generator split the
-output noise power as follows.
+On the first cut the ``noise`` bench gave 21.9 pA rms at tt on the high range
+from 1 Hz to 10 kHz, duty-weighted over the two static phases with the sensor's
+10 Mohm noiseless. A run of the same deck with a summary for each generator
+split the output noise power as follows.
 
-.. list-table::
+.. list-table:: Noise by device, first cut
    :header-rows: 1
 
    * - Source
@@ -107,9 +114,10 @@ output noise power as follows.
    * - follower source
      - 2%
 
-The bias mirror reaches the output outside the loop, through pbias and the
-follower's current source. Longer bias and mirror devices are the first
-remedy, should the stretch figure need it.
+The bias mirror reached the output outside the loop, through pbias and the
+follower's current source. Longer bias and mirror devices were the remedy
+(noise of the bias mirror and the output path, below, with the split after
+it). The ``.ci/run`` on a clean clone of commit 75bbec3 gives 16.5 pA at tt.
 
 Run time
 --------
@@ -168,7 +176,7 @@ step 1 the incoming pair's source and well, resting at vref, share charge with
 the active pair's, both sources fall by up to 361 mV, and neither pair conducts
 until the tail has recharged them. The input stage was dead for 160 ns in 4 us,
 about 20 ns at each handover, which is longer than td. The replica precharge of
-dial_inpair removes it (0 ns, with a dip of 52 mV).
+dial_inpair removed it in the same run (0 ns, with a dip of 52 mV).
 
 Phase delay against process skew
 ---------------------------------
@@ -201,8 +209,8 @@ ngspice fell back to a transient op, and that stopped before inn had settled
 (vota 2.6 mV off in sample 13). Finer gmin steps (``gminsteps=100``) made it
 worse, with 8 of 30 samples falling back. The static-phase benches now include
 bench/static_phase.spice, which gives newton the delay chain's static levels as
-a nodeset. All 30 samples then converge without a transient op, and the ratio
-spans 9.928 to 10.028 at tt.
+a nodeset. All 30 samples then converged without a transient op, and the ratio
+spanned 9.928 to 10.028 at tt in that run.
 
 Overload clamp
 --------------
@@ -277,9 +285,9 @@ schematics, one run for each bench and corner.
      - 48.9
      - 0.662
 
-vota still reaches vss during an overload (1.1 mV at ss_hot). After inn has
-returned to vref, about 50 us of the high range's own settling remain at
-ss_hot. Twelve diode units in place of four gave 74.3 us at ss_hot (the
+In those runs vota still reached vss during an overload (1.1 mV at ss_hot),
+and after inn had returned to vref about 50 us of the high range's own settling
+remained at ss_hot. Twelve diode units in place of four gave 74.3 us at ss_hot (the
 overload deck run with the wider diode), which does not justify three times
 the area.
 
@@ -396,8 +404,9 @@ The source, drain and gate of each unit leave on metal3 stubs to metal2 tracks i
 the channel between the rows, in the order inp, dp, vdd, csa, csb, vdd, dn and
 inn. The two vdd tracks shield the source tracks from the drain tracks, so that
 each well's edge at a handover couples equally into dp and dn. In the extracted
-netlist csa couples 53.9 fF to dp and 54.0 fF to dn (csb 53.8 and 53.9 fF), and
-both source nets carry 252.8 fF in all.
+netlist csa couples 57.4 fF to dp and 57.5 fF to dn (csb 57.3 and 57.4 fF), and
+the two source nets carry 252.96 and 252.97 fF in all (``signoff extract
+signoff/dial_inpair.toml`` of the layout as it stands since commit 75bbec3).
 
 The tail (8 fingers of w 20 um, l 1 um, one unit a finger, drains inner) sits on
 the axis above the array with a steering switch on each side. The replica unit,
@@ -416,9 +425,11 @@ extracted block alone. Its testbench steers the tail to one pair while the other
 is reset, holds dp and dn at 0.6 V (the first-stage level at tt in
 ``headroom``), sweeps inp and takes the input at which the two drain currents
 are equal as that pair's offset. Held nodes add no mismatch of their own. The
-bench prints pair a's offset minus pair b's. In ``signoff run
-signoff/dial_inpair.toml`` the 30 samples gave a sigma of 1.01 mV and values
-from -1.91 to 2.10 mV (ss_hot, sample 29), nearly the same at every corner.
+bench prints pair a's offset minus pair b's. With the pairs at l 0.35 um,
+``signoff run signoff/dial_inpair.toml`` gave a sigma of 1.01 mV over the 30
+samples and values from -1.91 to 2.10 mV (ss_hot, sample 29), nearly the same
+at every corner. At l 0.3 um the worst is 2.51 mV (ss_cold, sample 9) in
+the ``.ci/run`` on a clean clone of commit 75bbec3.
 
 The limit is the share of the 3 mV pp of ripple_low that the offset difference
 may take. ``make transfer`` measures the ripple of the low range with a known
@@ -483,8 +494,9 @@ Channel with the extracted input stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff/dial.toml`` simulates the extracted input stage in every bench. The
-figures below compare it with the schematic (``--schematic``, wire loads
-removed) on the same benches.
+figures below compared it with the schematic (``--schematic``, wire loads
+removed) on the same benches when the input stage was first extracted, with the
+pairs at l 0.35 um and the first cut's bias mirror and OTA load.
 
 .. list-table::
    :header-rows: 1
@@ -530,8 +542,8 @@ removed) on the same benches.
      - 1.71 mV pp (sample 20)
      - 2.07 mV pp (sample 18)
 
-The idle pair's leakage at tt falls to less than half with the shared drains.
-The ripple is also lower with the layout. The drawn block has half of the
+The idle pair's leakage at tt fell to less than half with the shared drains.
+The ripple was also lower with the layout. The drawn block has half of the
 schematic's drain junction area, and its wiring differs from the schematic's
 estimated wire loads, but the two effects were not separated.
 
@@ -559,9 +571,9 @@ present order, inp units outer, gives both wells the same neighbours.
 
 With the tracks in the order inp, dp, csa, csb, dn, inn, csa ran beside dp and
 csb beside dn, and csa coupled 55.9 fF to dp against 54.0 fF to dn. The vdd
-shields between source and drain tracks bring the two within 0.2 fF. With the
-third order and the shields the ripple with no mismatch is 0.457 mV pp at tt and
-0.580 mV pp at ff_cold.
+shields between source and drain tracks brought the two within 0.2 fF. With the
+third order and the shields the ripple with no mismatch was 0.457 mV pp at tt and
+0.580 mV pp at ff_cold, with the pairs at l 0.35 um.
 
 The first transfer bench shifted pair a's threshold with ngspice's ``alter`` of
 the BSIM4 instance parameter delvto. At tt it worked, but at the other corners
@@ -585,10 +597,10 @@ fs_hot_1v62). The NMOS mirror load of dial_ota needed 0.60 V on its diode node
 dn at 12 uA on the slow NMOS, and the idle pair's drain junctions conducted from
 dn into their well at vref. The mirror load is now nfet_01v8_lvt of the same
 size (w 48 um, l 4 um). dn fell to 0.486 V at fs_hot_1v98 and the leakage to
-4.7 nA. dp is set by the second stage, so the lvt mirror stays saturated, with
-at least 0.33 V of Vds - Vdsat at the five corners (ff_hot is the lowest). The
-phase margin did not move (102.4 degrees on the low range at ff_hot,
-``loop``).
+4.7 nA. dp is set by the second stage, so the lvt mirror stays saturated, and
+it kept at least 0.33 V of Vds - Vdsat at the five corners in that run (ff_hot
+the lowest). The phase margin did not move (102.4 degrees on the low range at
+ff_hot, ``loop``), and it is 102.4 degrees there in the ``.ci/run`` on a clean clone of commit 75bbec3.
 
 .. list-table:: Idle-pair leakage and higher first-stage node, both ranges and levels (``headroom``)
    :header-rows: 1
@@ -631,15 +643,16 @@ force switch. The bench now runs both ranges at zero and full scale (300 nA and
 3 uA), and prints ``stage2_sat_v``, which is vota less the model's vdsat of the
 second-stage device. The row second_stage_saturation holds it at 0 V or more.
 
-After the repairs vota at full scale is 0.0879 V (high range) and 0.0865 V (low
-range) at ff_hot_highrc, and stage2_sat_v is 0.025 V there. Note that the 3 mV
+After the repairs vota at full scale was 0.0879 V (high range) and 0.0865 V
+(low range) at ff_hot_highrc. The crossings run after the pair and interlock
+repairs read 0.0867 V there, with a stage2_sat_v of 0.025 V. Note that the 3 mV
 gained on vota is not margin of the second stage. The lvt mirror changed the
-first stage's drain balance (dn now sits about 40 mV under dp instead of 84 mV
+first stage's drain balance (dn then sat about 40 mV under dp instead of 84 mV
 above it at that corner), which moved the systematic offset at inn from 1.9 mV
-under vref to 0.9 mV above it. Pair mismatch of the same order can take it back.
-At a Vds of 2.7 UT the second stage's own gain gm/gds is about 8 there, so the
-weak-inversion floor, not the model's vdsat, limits the stage. The lowest
-stage2_sat_v at the five corners is 0.036 V (ss_hot, low range).
+under vref to 0.9 mV above it there. Pair mismatch of the same order can take
+it back. At a Vds of 2.7 UT the second stage's own gain gm/gds is about 8 there,
+so the weak-inversion floor, not the model's vdsat, limits the stage. The lowest
+stage2_sat_v at the five corners is 0.036 V (ss_hot) in the ``.ci/run`` on a clean clone of commit 75bbec3.
 
 Supply rejection of the follower
 --------------------------------
@@ -648,11 +661,11 @@ psrr_high was 33.8 dB at ss_cold against 30 dB (``psrr``). The follower's
 current source (eight lvt units of w 20 um, l 1 um) set it with its output
 conductance against the follower's gm, and the budget of the architecture
 (section Budgets) gives 39.4 dB at twice the length. The units are now 4 um long
-and 80 um wide, which keeps the W/L of the pbias diode. The follower current
-stays near its design value (18.2 uA at tt and ss_cold, 19.4 uA at ff_hot), and
-at ss_cold the source has 1.39 uS of output conductance against 0.287 mS of
-follower gm, with 0.520 V of Vsd (follower_source_headroom, at least 0.3 V). No
-cascode was needed.
+and 80 um wide, which keeps the W/L of the pbias diode. In that run the follower
+current stayed near its design value (18.2 uA at tt and ss_cold, 19.4 uA at
+ff_hot), and at ss_cold the source had 1.39 uS of output conductance against
+0.287 mS of follower gm, with 0.520 V of Vsd (follower_source_headroom, at least
+0.3 V, and 0.520 V at ss_cold in the ``.ci/run`` on a clean clone of commit 75bbec3). No cascode was needed.
 
 .. list-table:: Supply rejection at 100 kHz, worst of phases and levels (``psrr``)
    :header-rows: 1
@@ -707,9 +720,9 @@ Four times the W*L in dial_bias (w 32 um, l 8 um) gave 17.0 pA at tt but
 again. The longer mirror then left its own Vds - Vdsat at 22 mV at ff_hot,
 because its Vds is its Vgs plus the drop across the cascode bias resistor less
 the cascode's Vgs. A wider mirror (w 128 um) lowered Vgs and Vds together and
-gained nothing. The bias resistor was raised from 25 kohm to 35 kohm, which
-gives the mirror 96 mV of margin at ff_hot and keeps the ibias pin 0.539 V below
-vdd at ss_cold (ibias_pin_margin, at least 0.4 V). Once the OTA load had
+gained nothing. The bias resistor was raised from 25 kohm to 35 kohm, which gave
+the mirror 96 mV of margin at ff_hot and left the ibias pin 0.539 V below vdd at
+ss_cold (ibias_pin_margin, at least 0.4 V), as it is in the ``.ci/run`` on a clean clone of commit 75bbec3. Once the OTA load had
 returned to its original size (19.2 pA at ff_hot), the longer follower took the
 figure to 19.0 pA there.
 
@@ -738,8 +751,9 @@ figure to 19.0 pA there.
 The row noise_high_margin holds the figure at 20 pA. The split below comes from
 a copy of the ``noise`` bench, kept outside the sign-off configuration, that runs
 the same .noise with a summary for each generator (``noise v(out) isen dec 20 1
-10k 1``) through ``signoff sim`` at the corner. Both static phases give the same
-total, so phase 0 is shown. Shares are of the output noise power.
+10k 1``) through ``signoff sim`` at the corner, with the pairs still at l 0.35 um.
+Both static phases gave the same total, so phase 0 is shown. Shares are of the
+output noise power.
 
 .. list-table:: Noise by device after the repair
    :header-rows: 1
@@ -777,9 +791,10 @@ total, so phase 0 is shown. Shares are of the output noise power.
 
 Before the repair the same split at ff_hot gave rf 41%, bias NMOS mirror 25%
 (12.1 pA), OTA mirror load 17% (9.9 pA), input pairs 5.7% and follower 2.1%
-(3.5 pA). Thermal noise of rf now takes two thirds at every corner. About half of
+(3.5 pA). Thermal noise of rf took two thirds at every corner. About half of
 the bias mirror's remaining share is its channel thermal noise, which more W*L
-does not remove.
+does not remove. With the pairs at l 0.3 um the total is 16.5 pA at tt and
+19.0 pA at ff_hot in the ``.ci/run`` on a clean clone of commit 75bbec3.
 
 Crossings
 ---------
@@ -807,13 +822,14 @@ The first crossings run read pair_vsg at 0.904 V against 0.9 V at sf with high
 passives, 0 C and 1.62 V (``signoff sim sweeps/crossings.toml headroom --corner
 sf_cold_highrc``). In the kit's sf skew the threshold parameter of pfet_01v8
 moves by -0.037 V against -0.010 V in ss, so the pairs' slowest corner is sf and
-not ss_cold, where the last whole sign-off run read 0.874 V. The tail kept
+not ss_cold, where the whole sign-off run before it read 0.874 V. The tail kept
 0.26 V of Vsd there, so nothing else failed, but the pairs had no margin left.
 
 The pair units, their dummies and the replica went from l 0.35 um to l 0.3 um at
 the same width, which is below the 0.35 to 0.5 um that the architecture gives
-for the pairs. The same bench then reads 0.878 V on the schematic of the input
-stage and 0.877 V with it extracted (crossings run below). Each unit's gate area
+for the pairs. The same bench then read 0.878 V on the schematic of the input
+stage and 0.877 V with it extracted (crossings run below). At ss_cold the pair
+needs 0.847 V in the ``.ci/run`` on a clean clone of commit 75bbec3. Each unit's gate area
 falls from 70 to 60 um2, the pairs' 1/f noise rises by the same ratio, and
 ``signoff run signoff/dial_inpair.toml`` gives a pair offset difference of
 sigma 1.05 mV over 30 samples at each corner, at worst 2.51 mV (ss_cold,
@@ -878,8 +894,8 @@ slower than the reset's rise. Attempt 2 weakens the four series PMOS that pull
 each reset gate up to a third of their width, so the reset rises more slowly and
 the sensor pulls it back before it reaches 0.25 vdd. The reset's turn-off
 (four NMOS in parallel) is unchanged, so break-before-make at the normal edges
-keeps its order. td at the five corners runs from 3.38 to 9.36 ns
-(``clkdrv``), against 3.47 to 9.34 ns before. The precharge
+keeps its order. td at the five corners ran from 3.38 to 9.36 ns
+(``clkdrv``) after the change, against 3.47 to 9.34 ns before. The precharge
 overlap was zero in all three sweeps. The sweep of the last row took 788 s of
 wall time and 100 CPU-minutes on 8 cores. The three overlap rows with samples now also run
 at ss_hot.

@@ -22,11 +22,15 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
        pair of 140 um2 needs a source-gate voltage above 1.08 V at 20 uA and
        the tail falls into triode.
      - high
-     - Short, wide pairs (w 400 um, l 0.35 um, in two units) in weak to
-       moderate inversion on a 20 uA lvt tail. Active pair at 0.875 V,
-       steering switch 5.8 mV, tail 0.29 V at ss_cold. The crossings run
-       found 0.904 V at sf, 0 C, 1.62 V, so the pairs are now l 0.3 um
-       (0.877 V there; design notes, pair source-gate voltage).
+     - Short, wide pairs (w 400 um in two units, l 0.35 um at first and
+       l 0.3 um since the crossings run) in weak to moderate inversion on a
+       20 uA lvt tail. The first cut gave the active pair 0.875 V, the
+       steering switch 5.8 mV and the tail 0.29 V at ss_cold. The crossings
+       run then found 0.904 V at sf, 0 C, 1.62 V, and the shorter pairs read
+       0.877 V there (design notes, pair source-gate voltage). In
+       the ``.ci/run`` on a clean clone of commit 75bbec3 the active pair needs at most 0.847 V and the tail keeps at
+       least 0.317 V (both ss_cold), and the steering drop is at most
+       11.3 mV (ss_hot).
      - ``headroom`` rows pair_vsg, steering_drop, tail_headroom at every
        corner.
    * - DR2
@@ -35,8 +39,9 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
        puts the ibias pin above vdd.
      - high
      - Follower and every bias PMOS on pfet_01v8_lvt, resistor-biased
-       low-voltage cascode in dial_bias. The ibias pin sits 0.64 V below vdd
-       at ss_cold.
+       low-voltage cascode in dial_bias. The ibias pin sat 0.64 V below vdd
+       at ss_cold in the first cut, and 0.539 V below it in the ``.ci/run`` on a clean clone of commit 75bbec3,
+       with the longer bias mirror and its 35 kohm cascode resistor (R5).
      - ``headroom`` rows ibias_pin_margin and follower_source_headroom,
        ``psrr`` rows at every corner.
    * - DR3
@@ -45,8 +50,10 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
        bias.
      - high
      - First-stage nodes held low. The budget of 0.7 V was not enough for
-       800 um of idle pair (77 nA at 0.66 V), so the mirror load was widened
-       and the nodes now sit at 0.58 V (12 nA at ss_hot).
+       800 um of idle pair (77 nA at 0.66 V), so the mirror load was widened,
+       which put the nodes at 0.58 V with 12 nA at ss_hot in the first cut.
+       With the lvt mirror load of R2 the higher node is at most 0.598 V
+       (ss_cold) and the leakage at most 0.138 nA (ss_hot) in the ``.ci/run`` on a clean clone of commit 75bbec3.
      - ``headroom`` rows first_stage_nodes and idle_pair_leakage at every
        corner, zero and full scale.
    * - DR4
@@ -124,7 +131,8 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
      - ``handover`` row handover_dead_time at every corner. A run at tt with
        the precharge switches removed gave 160 ns of dead time in 4 us (about
        20 ns at each handover) and a 361 mV dip of the pair sources. With the
-       precharge the dead time is zero and the dip 52 mV.
+       precharge the same run gave no dead time and a dip of 52 mV, and
+       the ``.ci/run`` on a clean clone of commit 75bbec3 gives 0 ns at every corner.
 
 Review of the first cut
 -----------------------
@@ -161,9 +169,10 @@ below did not hold, and each was fixed in the circuit. The runs named are
      - fs at 105 C: the idle pair leaked 25.0 nA (1.98 V) and 22.2 nA (1.62 V)
        into vref against 20 nA, with dn at 0.60 V.
      - medium
-     - OTA mirror load on nfet_01v8_lvt of the same size, dn 0.486 V, 4.7 nA.
-       The drawn pair units share their drains (29 um2 of drain junction a
-       unit against 58 um2).
+     - OTA mirror load on nfet_01v8_lvt of the same size, which gave dn
+       0.486 V and 4.7 nA there, and 1.45 nA in the crossings run after the
+       pair and interlock repairs. The drawn pair units share their drains
+       (29 um2 of drain junction a unit against 58 um2).
      - ``headroom`` row idle_pair_leakage at every corner, and at fs_hot_1v98
        and fs_hot_1v62 in the crossings run.
    * - R3
@@ -172,17 +181,18 @@ below did not hold, and each was fixed in the circuit. The runs named are
        range was checked.
      - low
      - ``headroom`` runs both ranges at zero and full scale and prints the
-       second stage's vota less its vdsat. 0.0879 and 0.0865 V after the lvt
-       mirror load, which moved the OTA's systematic offset. That is not
-       margin of the second stage, as the design notes say.
+       second stage's vota less its vdsat. The lvt mirror load gave 0.0879
+       and 0.0865 V there by moving the OTA's systematic offset, which is not
+       margin of the second stage (design notes). The crossings run after the
+       pair and interlock repairs read 0.0867 V there.
      - ``headroom`` rows vota_floor and second_stage_saturation, both ranges,
        every corner and the crossings run.
    * - R4
      - psrr_high 33.8 dB at ss_cold, set by the follower source's output
        conductance against the follower's gm.
      - medium
-     - Follower source units of w 80 um and l 4 um. 43.5 dB (high range) and
-       44.4 dB (low range) at the worst corner, ss_hot.
+     - Follower source units of w 80 um and l 4 um. 43.4 dB (high range) and
+       44.4 dB (low range) at the worst corner, ss_hot, in the ``.ci/run`` on a clean clone of commit 75bbec3.
      - ``psrr`` rows psrr_high and psrr_low, and the project's psrr_high_margin
        and psrr_low_margin at 40 dB.
    * - R5
@@ -191,7 +201,8 @@ below did not hold, and each was fixed in the circuit. The runs named are
      - medium
      - Bias mirror w 64 um and l 16 um with a 35 kohm cascode bias resistor,
        lvt OTA mirror load, follower w 50 um and l 2 um. No filter on the
-       follower source's gate (C3). 16.5 pA at tt, 19.0 pA at ff_hot.
+       follower source's gate (C3). 16.5 pA at tt and 19.0 pA at ff_hot in
+       the ``.ci/run`` on a clean clone of commit 75bbec3.
      - ``noise`` row noise_high and the project's noise_high_margin at 20 pA,
        split by device in the design notes.
    * - R6
@@ -199,8 +210,10 @@ below did not hold, and each was fixed in the circuit. The runs named are
        every delay stage's ramp moved in the same direction on an edge.
      - low
      - Each delay stage is two rc half-delays whose ramps move in opposite
-       directions. td is at most 8.67 ns at the crossings and 9.34 ns at the
-       corners (ss_cold).
+       directions. td was then at most 8.67 ns at the crossings and 9.34 ns
+       at the corners (ss_cold), and 9.36 ns at the corners after the later
+       interlock repair (design notes). Its least is 3.38 ns (ff_cold) in
+       the ``.ci/run`` on a clean clone of commit 75bbec3.
      - ``clkdrv`` rows at every corner, phase_delay_mismatch with 10 samples
        at ss_cold and ff_cold, and the crossings run.
 
@@ -223,8 +236,9 @@ Review of the repairs
      - Not fixed as stated. No circuit outside dial_ota held vota off vss
        without closing a second loop through cf, which latched in one variant
        and oscillated at 350 kHz in another (design notes, section on the
-       overload clamp). vota still reaches 1.1 mV at ss_hot. The switched
-       clamp recovers in 79.4 us there, inside the 100 us row.
+       overload clamp). vota still reached 1.1 mV at ss_hot in the clamp's
+       design runs. The switched clamp recovers in 79.3 us there in
+       the ``.ci/run`` on a clean clone of commit 75bbec3, inside the 100 us row.
      - ``overload`` row overload_recovery at ss_hot and ff_hot.
    * - C2
      - A clamp in the substrate leaks nanoamperes or misses the recovery.
@@ -246,5 +260,6 @@ Review of the repairs
    * - C4
      - A follower source of twice the length gives only 39.4 dB at ss_cold.
      - medium
-     - Four times the length (l 4 um), 43.6 dB at ss_cold.
+     - Four times the length (l 4 um), which gave 43.6 dB at ss_cold when it
+       was made (design notes, supply rejection of the follower).
      - ``psrr`` rows and the 40 dB margin rows.
