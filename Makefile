@@ -13,6 +13,8 @@ main: $(GDS)
 	@echo "full output in build/main.log, the run in build/main/spec/main/tt"
 
 test:
+	@python3 -c "import numpy, pytest" 2> /dev/null || \
+		{ echo "make test needs numpy and pytest: python3 -m pip install numpy pytest"; exit 1; }
 	python3 -m pytest -q tests
 
 netlists:
@@ -69,6 +71,8 @@ DATASHEET_COMMIT = $(shell git describe --always --dirty 2> /dev/null)
 
 datasheet: layout-image
 	test -n "$(DATASHEET_COMMIT)" || { echo "make datasheet needs a git checkout to name its run"; exit 1; }
+	@python3 -c "import matplotlib" 2> /dev/null || \
+		{ echo "make datasheet needs matplotlib: python3 -m pip install matplotlib"; exit 1; }
 	signoff sim $(DATASHEET) $(DATASHEET_BENCHES) --corner tt -j 2 --out build/datasheet > build/datasheet.log 2>&1; \
 	status=$$?; cat build/datasheet.log; exit $$status
 	python3 doc/plots.py --config $(DATASHEET) --runs build/datasheet/spec --log build/datasheet.log \
