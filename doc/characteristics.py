@@ -188,6 +188,15 @@ def where_text(row, corners):
     return text
 
 
+def conditions(row, corners):
+    """The row's own words, then where it runs unless they say so already."""
+    place = where_text(row, corners)
+    about = row.get("about", "")
+    if not about:
+        return place
+    return about if place in about else f"{about}, {place}"
+
+
 def number(value):
     return f"{value:.4g}"
 
@@ -232,8 +241,7 @@ def spec_lines(config, run, corners):
     lines = []
     for row in load_rows(config):
         found = values.get(row["name"], [])
-        place = where_text(row, corners)
-        about = f"{row['about']}, {place}" if row.get("about") else place
+        about = conditions(row, corners)
         if found:
             low, typ, high = cells([(where, value) for where, value, _ in found])
         else:

@@ -58,6 +58,15 @@ def test_margin_of_each_side():
     assert characteristics.margin(ratio, 9.8) == pytest.approx(-0.1)
 
 
+def test_conditions_name_where_a_row_runs_once():
+    row = {"name": "supply", "about": "supply current at every corner"}
+    assert characteristics.conditions(row, CORNERS) == "supply current at every corner"
+    row = {"name": "supply", "about": "supply current", "corners": ["tt"]}
+    assert characteristics.conditions(row, CORNERS) == "supply current, tt"
+    row = {"name": "ratio", "samples": 30, "corners": ["tt", "ss_hot", "ff_cold"]}
+    assert characteristics.conditions(row, CORNERS) == "30 mismatch samples at tt, ss_hot and ff_cold"
+
+
 def test_spread_needs_two_samples():
     assert characteristics.spread([1.0, 2.0, 3.0]) == 1.0
     with pytest.raises(TableError, match="two samples"):
