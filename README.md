@@ -79,27 +79,38 @@ built yet stands in `signoff/pending`.
 
 ## Use
 
+On a fresh clone, `make main` runs the channel and `make test` runs the
+project's tests. Every target that simulates draws the input stage's layout
+first if `build/gds/dial_inpair.gds` is missing or older than its script.
+
 | Command | What it does |
 |---|---|
-| `make main` | runs the main bench at the typical corner and prints its figures (about 4 to 7 minutes on one core, said before it starts) |
+| `make main` | runs the main bench at the typical corner and prints its figures with their units and the rows' verdicts (about 5 minutes on one core, said before it starts), the whole output in `build/main.log` |
 | `make test` | runs the project's tests (the model, the netlist rule check, the plot and table scripts, with their cases) |
-| `make layout` | draws dial_inpair in Magic into `build/gds/` |
+| `make layout` | draws dial_inpair in Magic into `build/gds/`, with Magic's output in `build/layout.log` |
 | `make signoff` | runs the whole sign-off of `signoff/dial.toml` |
 | `make crossings` | runs the short benches at the crossings of supply, temperature, process and passives in `sweeps/crossings.toml` (outside CI) |
 | `make runts` | runs the clock driver's interlock against runts of every width from 3 to 11.95 ns in `sweeps/runts.toml` (outside CI) |
 | `make transfer` | measures the transfer from pair offset difference to ripple (outside CI) |
 | `make layout-image` | remakes `doc/dial_inpair.png` from the built GDS |
 | `make datasheet` | runs the curve benches of `sweeps/datasheet.toml` and the model bench at tt and plots the datasheet's typical curves into `doc/` (outside CI) |
-| `make characteristics RUN=...` | types the datasheet's table of every row into `doc/characteristics.rst` from the `build/signoff/` folders of a whole sign-off, naming the run |
+| `make characteristics RUN=...` | types the datasheet's characteristics into `doc/characteristics.rst` from the `build/signoff/` folders of a whole sign-off, naming the run: every row, and the transimpedance, output levels and input offset from the run logs |
 
-The project needs the `signoff` command, which is installed with the machine
-and judges every row of the specification from the project's benches (read
-`signoff help`). The last line of a `signoff run` is its verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`, which CI prints. ngspice 45, Magic, the sky130A PDK under
-`$PDK_ROOT`, Python 3.11 with NumPy and pytest are needed too. `.ci/run`
-installs what is missing from the package registries. `make datasheet` also
-needs matplotlib and KLayout, which CI does not use.
+These tools come with the machine and are not installed by the project:
+Magic, netgen, KLayout, ngspice 45, the sky130A PDK under `$PDK_ROOT` and the
+`signoff` command, which judges every row of the specification from the
+project's benches (read `signoff help`). Debian has no magic package and its
+ngspice is 44.2, so `.ci/run` only checks for them and stops with a message
+where one is missing or ngspice is older than 45. It installs numpy and pytest
+from PyPI with pip where Python lacks them, and make and python3 from Debian
+where they are missing. The model and scripts need Python 3.11 or later.
+Outside CI, `make test` needs numpy and pytest and `make datasheet` needs
+matplotlib as well (`python3 -m pip install numpy pytest matplotlib`), and each
+target says so where one is missing.
+
+The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which CI prints.
 
 ## Files
 
@@ -111,6 +122,6 @@ needs matplotlib and KLayout, which CI does not use.
 | `bench/` | plain ngspice testbenches, one for each family of figures, and the shared fixture |
 | `signoff/` | the sign-off configurations of the channel and of the drawn input stage, their locked limits and the pending list |
 | `model/` | the channel's small-signal and noise model, its command bench and the block decks that the bench runs |
-| `tools/` | the netlist rule check |
+| `tools/` | the netlist rule check, and the script that prints a run's figures with their units |
 | `tests/` | tests of the model and the scripts, with their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its generated table and plots and their scripts, the design review table, the design notes and the layout image |
