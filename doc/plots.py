@@ -14,8 +14,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-from dial_model import ModelError, integrate_density  # noqa: E402
+sys.path.insert(0, str(ROOT / "tools"))
+from figures import FigureError, read_figures  # noqa: E402
 
 CONFIG = "sweeps/datasheet.toml"
 RUNS = "build/datasheet/spec"
@@ -31,7 +31,6 @@ PAIR_LEVELS = {"a": 0, "b": 1}
 
 NOISE_HEADER = "frequency_hz,phase_a_a_per_rthz,phase_b_a_per_rthz,switched_a_per_rthz"
 NOISE_ROW = "noise_high"
-NOISE_BAND = (1.0, 1e4)
 
 # windows of the ripple deck's measures, zero input and full scale
 RIPPLE_WINDOWS = {"zero input": (7e-6, 10e-6), "full scale, 3 uA": (21e-6, 24e-6)}
@@ -176,21 +175,30 @@ def noise_limit(config):
     raise DataError(f"the configuration has no row {NOISE_ROW}")
 
 
-def integrated_pa(frequency, density):
-    """rms current in pA over the noise band, from a density in A/sqrt(Hz)."""
+def noise_totals(folder):
+    """Integrated noise from 1 Hz to 10 kHz in pA, as the model bench printed it.
+
+    ngspice integrates each generator on its own, which reads about 0.7% above
+    a power-law integral of the summed density in the CSV, so the plot takes
+    ngspice's figures, the ones that the noise rows judge.
+    """
     try:
-        power = integrate_density(frequency, np.asarray(density) ** 2, *NOISE_BAND)
-    except ModelError as error:
+        channel = dict(read_figures(Path(folder) / "channel.log"))
+        command = dict(read_figures(Path(folder) / "command.log"))
+    except FigureError as error:
         raise DataError(str(error)) from None
-    return float(np.sqrt(power)) / 1e-12
-
-
-def noise_totals(noise):
-    """Integrated noise of each curve, and the duty-weighted figure of the two phases, in pA."""
-    names = NOISE_HEADER.split(",")[1:]
-    totals = {name: integrated_pa(noise["frequency_hz"], noise[name]) for name in names}
-    totals["duty_weighted"] = float(np.sqrt(0.5 * totals["phase_a_a_per_rthz"] ** 2
-                                            + 0.5 * totals["phase_b_a_per_rthz"] ** 2))
+    for name, figures in [("in_total_0", channel), ("in_total_1", channel),
+                          ("noise_bench_pa", command), ("noise_switched_pa", command)]:
+        if name not in figures:
+            raise DataError(f"{folder}: no {name}")
+    totals = {"phase_a_a_per_rthz": channel["in_total_0"] / 1e-12,
+              "phase_b_a_per_rthz": channel["in_total_1"] / 1e-12,
+              "switched_a_per_rthz": command["noise_switched_pa"],
+              "duty_weighted": command["noise_bench_pa"]}
+    weighted = np.sqrt(0.5 * totals["phase_a_a_per_rthz"] ** 2 + 0.5 * totals["phase_b_a_per_rthz"] ** 2)
+    if abs(weighted - totals["duty_weighted"]) > 1e-3 * totals["duty_weighted"]:
+        raise DataError(f"{folder}: noise_bench_pa {totals['duty_weighted']:g} is not the duty-weighted "
+                        f"figure of in_total_0 and in_total_1 ({weighted:g} pA)")
     return totals
 
 
@@ -228,7 +236,7 @@ def read_runs(runs, config_path, log, label):
     # the model bench's own run of the whole channel gives both frequency curves
     folder, footnote = run("model")
     noise = read_noise_csv(folder / "model_noise.csv")
-    noise["totals_pa"] = noise_totals(noise)
+    noise["totals_pa"] = noise_totals(folder)
     noise["limit_pa"] = noise_limit(config)
     curves["noise"] = footnote, noise
     transimpedance, rejection = {}, {}

@@ -138,31 +138,23 @@ def test_missing_run_fails_with_a_message():
     assert not (CASES / "no_runs").exists()
 
 
-def test_flat_density_integrates_to_its_band():
-    frequency = np.logspace(0, 4, 81)
-    density = np.full_like(frequency, 0.1e-12)
-    assert plots.integrated_pa(frequency, density) == pytest.approx(0.1 * np.sqrt(9999), rel=1e-9)
+def test_noise_totals_come_from_the_model_benchs_logs():
+    totals = plots.noise_totals(CASES / "model_run")
+    assert totals["phase_a_a_per_rthz"] == pytest.approx(16.5419, rel=1e-9)
+    assert totals["phase_b_a_per_rthz"] == pytest.approx(16.6021, rel=1e-9)
+    assert totals["switched_a_per_rthz"] == 16.0002
+    assert totals["duty_weighted"] == 16.572
 
 
-def test_flicker_density_integrates_to_its_logarithm():
-    frequency = np.logspace(0, 4, 9)
-    density = 2e-12 / np.sqrt(frequency)
-    assert plots.integrated_pa(frequency, density) == pytest.approx(2 * np.sqrt(np.log(1e4)), rel=1e-9)
-
-
-def test_noise_totals_weight_the_phases_alike():
-    noise = plots.read_noise_csv(CASES / "noise_good.csv")
-    totals = plots.noise_totals(noise)
-    a, b = totals["phase_a_a_per_rthz"], totals["phase_b_a_per_rthz"]
-    assert a < b
-    assert totals["duty_weighted"] == pytest.approx(np.sqrt((a * a + b * b) / 2), rel=1e-12)
-    assert a < totals["duty_weighted"] < b
-
-
-def test_noise_band_must_be_covered():
-    frequency = np.logspace(1, 4, 9)
-    with pytest.raises(plots.DataError, match="not 1 to 10000 Hz"):
-        plots.integrated_pa(frequency, np.full_like(frequency, 1e-13))
+@pytest.mark.parametrize("case, message", [
+    ("model_run_no_total", "no in_total_1"),
+    ("model_run_garbled", "noise_bench_pa is not a number"),
+    ("model_run_disagrees", "is not the duty-weighted figure"),
+    ("no_such_run", "is missing"),
+])
+def test_noise_totals_fail_on_a_bad_run(case, message):
+    with pytest.raises(plots.DataError, match=message):
+        plots.noise_totals(CASES / case)
 
 
 def test_noise_limit_is_the_rows():
