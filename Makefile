@@ -5,7 +5,7 @@ CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 GDS = build/gds/dial_inpair.gds
 
 main: $(GDS)
-	@echo "make main: the main bench (bench/main.sp) at tt on one core, silent for about 4 to 7 minutes"
+	@echo "make main: the main bench (bench/main.sp) at tt on one core, silent for about 5 minutes"
 	@signoff sim signoff/dial.toml main --corner tt --out build/main > build/main.log 2>&1 || \
 		{ cat build/main.log; echo "make main: signoff sim failed, log in build/main.log"; exit 1; }
 	@python3 tools/figures.py --need gain_error_pct build/main/spec/main/tt/run.log
@@ -66,8 +66,9 @@ transfer: $(GDS)
 DATASHEET = sweeps/datasheet.toml
 DATASHEET_BENCHES = datasheet_ripple model
 
-# the commit names the run in every plot's footnote, marked dirty for an uncommitted tree
-DATASHEET_COMMIT = $(shell git describe --always --dirty 2> /dev/null)
+# the commit names the run in every plot's footnote, read before anything is built
+# and marked dirty for an uncommitted tree
+DATASHEET_COMMIT := $(shell git describe --always --dirty 2> /dev/null)
 
 datasheet: layout-image
 	test -n "$(DATASHEET_COMMIT)" || { echo "make datasheet needs a git checkout to name its run"; exit 1; }
