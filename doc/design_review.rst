@@ -263,3 +263,92 @@ Review of the repairs
      - Four times the length (l 4 um), which gave 43.6 dB at ss_cold when it
        was made (design notes, supply rejection of the follower).
      - ``psrr`` rows and the 40 dB margin rows.
+
+Review of the signed-off channel
+--------------------------------
+
+The channel as signed off on both configurations was reviewed by reading its
+netlists, extraction, layout script, datasheet and README, by trying a clean
+clone as a new user would, and by runs of copies of its benches at the five
+corners and the crossings. The extracted input stage is symmetric (the source
+nets csa and csb carry 252.96 and 252.97 fF), the reset and steering race keeps
+at least 257 mV of margin at ss_hot_lowrc, and the clamp closes only below a
+vota of 38 to 47 mV, under the 85 mV that vota keeps in normal operation. The
+cases below did not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A clean clone with an empty HOME: ``make main``, the README's first
+       command, stopped after 0.5 s because build/gds/dial_inpair.gds was
+       made only by ``make layout``, and the README gave no order. The README
+       also said that ``.ci/run`` installs what is missing, but Debian has no
+       magic package and its ngspice is 44.2.
+     - high
+     - Every target that simulates depends on the GDS, which is drawn again
+       only when its script is newer, and ``make layout`` keeps Magic's
+       output in build/layout.log. ``make main`` prints its figures with
+       their units. ``.ci/run`` checks for Magic, netgen, KLayout, ngspice 45
+       or later, the sky130A PDK and signoff and stops with a message where
+       one is missing, and installs only numpy and pytest from PyPI and make
+       or python3 from Debian. The README says which tools come with the
+       machine.
+     - ``make test`` (165 tests passed, 7 s) and ``make main`` (the layout
+       drawn first, gain_error_pct 2.01 %, 5 min 16 s on one core) on a
+       clean clone of commit 39b7570 with an empty HOME. The ``.ci/run``
+       checks were tried with magic missing, with an ngspice that reports
+       44.2 and with PDK_ROOT unset, and stopped each time with its message.
+   * - S4
+     - The clamp's netlist comment, the design notes and rows R1 and C2 put
+       every clamp device in the vref p-well, but only the switch and the
+       diode units have their body on vref. The reference, sense and driver
+       NMOS have body vss. A copy with those three on vref drew 660 nA from
+       vref at ss_hot and ff_hot through forward-biased source junctions,
+       which clamp_leakage, the current into inn, cannot see.
+     - medium
+     - The design notes and rows R1 and C2 give the switch and the diode in
+       the p-well and the other NMOS in the substrate on vss. The netlist
+       comment is corrected with the circuit, and in the layout only the
+       switch and the diode go in the p-well.
+     - The clamp's own block row on its current from vref at the hot corners,
+       once dial_clamp is drawn.
+   * - S5
+     - Datasheet: the clock-stopped vref current of 0.16 nA is the sensor's
+       10 Mohm across the loop's 1.58 mV systematic input offset, which the
+       datasheet did not give. The characteristics table gave only the worst
+       of each row, with no min, typ and max, no transimpedance and no output
+       levels, and the supply current included the 10 uA bias input unsaid.
+     - medium
+     - ``ratio`` prints the input offset of each phase at zero input. The
+       table gives min, typ and max with units and conditions, adds the
+       transimpedance and output levels from the ``main`` logs and the offset
+       and its spread from the ``ratio`` logs, and the new row
+       supply_current_corners holds the supply current, bias input included,
+       at every corner. The datasheet explains the vref current, names the
+       checks that were not run and the benches that drive a block ideally.
+       Each plot names its run, the noise plot gives its integral against
+       the 50 pA limit, and the layout image has a scale bar.
+     - Tests of doc/characteristics.py, doc/plots.py, the layout image
+       script and tools/figures.py on their cases. The table from ``signoff
+       run -j 2`` of both configurations on a clean clone of commit 09320db
+       (both SIGNOFF PASS, 68 min of wall time for signoff/dial.toml), the
+       plots from ``make datasheet`` on commit 4261e97.
+   * - S6
+     - The design notes and the review stated figures of the first cut in
+       the present tense (first-stage node 0.58 V, ibias margin 0.64 V, a
+       49 kohm delay element, the first noise split, the source nets'
+       coupling of the first extraction).
+     - low
+     - A past failure keeps its figure and says that it was then. A statement
+       about the circuit as it stands names its run, the ``.ci/run`` on a
+       clean clone of commit 75bbec3 where that run gives the figure, or the
+       earlier run that gave it. The coupling was read again from the present
+       extraction.
+     - Reading.
