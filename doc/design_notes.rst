@@ -12,11 +12,12 @@ Switch lengths of the lvt PMOS
 ------------------------------
 
 The first netlist of dial_inpair drew its steering and precharge switches as
-pfet_01v8_lvt with a length of 0.15 um, and ngspice stopped with "could not
-find a valid modelname". The kit's lvt PMOS has no bin under 0.35 um. The
-switches were redrawn at 0.35 um and widened (steering 20 um, precharge 10 um),
-which gave a steering drop of 5.8 mV at ss_cold and 10.5 mV at ss_hot on the
-first cut (``headroom``). In the ``.ci/run`` on a clean clone of commit 75bbec3 the drop is at most 11.3 mV (ss_hot).
+pfet_01v8_lvt with a length of 0.15 um, and ngspice stopped with "could not find
+a valid modelname". The kit's lvt PMOS has no bin under 0.35 um. The switches
+were redrawn at 0.35 um and widened (steering 20 um, precharge 10 um), which
+gave a steering drop of 5.8 mV at ss_cold and 10.5 mV at ss_hot on the first cut
+(``headroom``). In the ``.ci/run`` on a clean clone of commit 75bbec3 the drop
+is at most 11.3 mV (ss_hot).
 
 Idle-pair leakage at the hot corners
 ------------------------------------
@@ -215,22 +216,23 @@ spanned 9.928 to 10.028 at tt in that run.
 Overload clamp
 --------------
 
-dial_clamp holds the summing node near vref when the input exceeds full
-scale. A diode of 400 um of nfet_01v8_lvt (four units, l 0.42 um) runs from
-inn to vref through a 10 um lvt switch. The switch and the diode units (xsw and
-xd1 to xd4) have their body on vref and sit in one p-well on vref inside a deep
-n-well on vdd, so none of their junctions is biased while the loop holds inn at
-vref. The reference, sense and driver NMOS (xnr, xns and xgn) have their body on
-vss and sit in the substrate. They must stay out of the p-well, because their
-sources are on vss and vota, below vref. A copy of the clamp with those three
-on vref drew 660 nA from vref at ss_hot and ff_hot through their forward-biased
-source junctions. clamp_leakage measures the current into inn and does not see
-that current. The switch closes only when vota falls near vss. A common-gate nfet_01v8 with its source on vota, biased from a
-weak-inversion diode at 0.25 uA, sinks four times its 0.125 uA pull-up at
-vota = 0, so its drain falls once vota drops below Vt ln 4 (about 33 mV at 0 C
-and 45 mV at 105 C), and an inverter closes the switch. In normal operation
-vota stays at 0.085 V or above, the switch gate rests at vss and the diode is
-disconnected from inn. The switch adds about 10 fF to inn and no conductance.
+dial_clamp holds the summing node near vref when the input exceeds full scale. A
+diode of 400 um of nfet_01v8_lvt (four units, l 0.42 um) runs from inn to vref
+through a 10 um lvt switch. The switch and the diode units (xsw and xd1 to xd4)
+have their body on vref and sit in one p-well on vref inside a deep n-well on
+vdd, so none of their junctions is biased while the loop holds inn at vref. The
+reference, sense and driver NMOS (xnr, xns and xgn) have their body on vss and
+sit in the substrate. They must stay out of the p-well, because their sources
+are on vss and vota, below vref. A copy of the clamp with those three on vref
+drew 660 nA from vref at ss_hot and ff_hot through their forward-biased source
+junctions. clamp_leakage measures the current into inn and does not see that
+current. The switch closes only when vota falls near vss. A common-gate
+nfet_01v8 with its source on vota, biased from a weak-inversion diode at
+0.25 uA, sinks four times its 0.125 uA pull-up at vota = 0, so its drain falls
+once vota drops below Vt ln 4 (about 33 mV at 0 C and 45 mV at 105 C), and an
+inverter closes the switch. In normal operation vota stays at 0.085 V or above,
+the switch gate rests at vss and the diode is disconnected from inn. The switch
+adds about 10 fF to inn and no conductance.
 
 The p-well to deep n-well junction is not in the netlist. The kit models it as
 sky130_fd_pr__model__parasitic__diode_pw2dn, which is not among the devices
@@ -285,10 +287,10 @@ schematics, one run for each bench and corner.
      - 48.9
      - 0.662
 
-In those runs vota still reached vss during an overload (1.1 mV at ss_hot),
-and after inn had returned to vref about 50 us of the high range's own settling
-remained at ss_hot. Twelve diode units in place of four gave 74.3 us at ss_hot (the
-overload deck run with the wider diode), which does not justify three times
+In those runs vota still reached vss during an overload (1.1 mV at ss_hot), and
+after inn had returned to vref about 50 us of the high range's own settling
+remained at ss_hot. Twelve diode units in place of four gave 74.3 us at ss_hot
+(the overload deck run with the wider diode), which does not justify three times
 the area.
 
 Diode alone on inn
@@ -591,16 +593,16 @@ Idle-pair leakage at fs and 105 C
 ---------------------------------
 
 At the fs crossing and 105 C the reset switch of the idle pair carried 25.0 nA
-at 1.98 V and 22.2 nA at 1.62 V, against 20 nA for idle_pair_leakage
-(``signoff sim sweeps/crossings.toml headroom``, corners fs_hot_1v98 and
-fs_hot_1v62). The NMOS mirror load of dial_ota needed 0.60 V on its diode node
-dn at 12 uA on the slow NMOS, and the idle pair's drain junctions conducted from
-dn into their well at vref. The mirror load is now nfet_01v8_lvt of the same
-size (w 48 um, l 4 um). dn fell to 0.486 V at fs_hot_1v98 and the leakage to
-4.7 nA. dp is set by the second stage, so the lvt mirror stays saturated, and
-it kept at least 0.33 V of Vds - Vdsat at the five corners in that run (ff_hot
-the lowest). The phase margin did not move (102.4 degrees on the low range at
-ff_hot, ``loop``), and it is 102.4 degrees there in the ``.ci/run`` on a clean clone of commit 75bbec3.
+at 1.98 V and 22.2 nA at 1.62 V, against 20 nA for idle_pair_leakage (``signoff
+sim sweeps/crossings.toml headroom``, corners fs_hot_1v98 and fs_hot_1v62). The
+NMOS mirror load of dial_ota needed 0.60 V on its diode node dn at 12 uA on the
+slow NMOS, and the idle pair's drain junctions conducted from dn into their well
+at vref. The mirror load is now nfet_01v8_lvt of the same size (w 48 um, l
+4 um). dn fell to 0.486 V at fs_hot_1v98 and the leakage to 4.7 nA. dp is set by
+the second stage, so the lvt mirror stays saturated, and it kept at least 0.33 V
+of Vds - Vdsat at the five corners in that run (ff_hot the lowest). The phase
+margin did not move (102.4 degrees on the low range at ff_hot, ``loop``), and it
+is 102.4 degrees there in the ``.ci/run`` on a clean clone of commit 75bbec3.
 
 .. list-table:: Idle-pair leakage and higher first-stage node, both ranges and levels (``headroom``)
    :header-rows: 1
@@ -643,16 +645,17 @@ force switch. The bench now runs both ranges at zero and full scale (300 nA and
 3 uA), and prints ``stage2_sat_v``, which is vota less the model's vdsat of the
 second-stage device. The row second_stage_saturation holds it at 0 V or more.
 
-After the repairs vota at full scale was 0.0879 V (high range) and 0.0865 V
-(low range) at ff_hot_highrc. The crossings run after the pair and interlock
-repairs read 0.0867 V there, with a stage2_sat_v of 0.025 V. Note that the 3 mV
-gained on vota is not margin of the second stage. The lvt mirror changed the
-first stage's drain balance (dn then sat about 40 mV under dp instead of 84 mV
-above it at that corner), which moved the systematic offset at inn from 1.9 mV
-under vref to 0.9 mV above it there. Pair mismatch of the same order can take
-it back. At a Vds of 2.7 UT the second stage's own gain gm/gds is about 8 there,
-so the weak-inversion floor, not the model's vdsat, limits the stage. The lowest
-stage2_sat_v at the five corners is 0.036 V (ss_hot) in the ``.ci/run`` on a clean clone of commit 75bbec3.
+After the repairs vota at full scale was 0.0879 V (high range) and 0.0865 V (low
+range) at ff_hot_highrc. The crossings run after the pair and interlock repairs
+read 0.0867 V there, with a stage2_sat_v of 0.025 V. Note that the 3 mV gained
+on vota is not margin of the second stage. The lvt mirror changed the first
+stage's drain balance (dn then sat about 40 mV under dp instead of 84 mV above
+it at that corner), which moved the systematic offset at inn from 1.9 mV under
+vref to 0.9 mV above it there. Pair mismatch of the same order can take it back.
+At a Vds of 2.7 UT the second stage's own gain gm/gds is about 8 there, so the
+weak-inversion floor, not the model's vdsat, limits the stage. The lowest
+stage2_sat_v at the five corners is 0.036 V (ss_hot) in the ``.ci/run`` on a
+clean clone of commit 75bbec3.
 
 Supply rejection of the follower
 --------------------------------
@@ -665,7 +668,8 @@ and 80 um wide, which keeps the W/L of the pbias diode. In that run the follower
 current stayed near its design value (18.2 uA at tt and ss_cold, 19.4 uA at
 ff_hot), and at ss_cold the source had 1.39 uS of output conductance against
 0.287 mS of follower gm, with 0.520 V of Vsd (follower_source_headroom, at least
-0.3 V, and 0.520 V at ss_cold in the ``.ci/run`` on a clean clone of commit 75bbec3). No cascode was needed.
+0.3 V, and 0.520 V at ss_cold in the ``.ci/run`` on a clean clone of commit
+75bbec3). No cascode was needed.
 
 .. list-table:: Supply rejection at 100 kHz, worst of phases and levels (``psrr``)
    :header-rows: 1
@@ -715,16 +719,16 @@ none is used. The noise is cut where it is made: the mirror devices of dial_bias
 went from w 16 um, l 4 um to w 64 um, l 16 um, the OTA mirror load is lvt (see
 above), and the follower went from w 25 um, l 1 um to w 50 um, l 2 um.
 
-Four times the W*L in dial_bias (w 32 um, l 8 um) gave 17.0 pA at tt but
-19.4 pA at ff_hot together with the larger OTA load, so the length was doubled
-again. The longer mirror then left its own Vds - Vdsat at 22 mV at ff_hot,
-because its Vds is its Vgs plus the drop across the cascode bias resistor less
-the cascode's Vgs. A wider mirror (w 128 um) lowered Vgs and Vds together and
-gained nothing. The bias resistor was raised from 25 kohm to 35 kohm, which gave
-the mirror 96 mV of margin at ff_hot and left the ibias pin 0.539 V below vdd at
-ss_cold (ibias_pin_margin, at least 0.4 V), as it is in the ``.ci/run`` on a clean clone of commit 75bbec3. Once the OTA load had
-returned to its original size (19.2 pA at ff_hot), the longer follower took the
-figure to 19.0 pA there.
+Four times the W*L in dial_bias (w 32 um, l 8 um) gave 17.0 pA at tt but 19.4 pA
+at ff_hot together with the larger OTA load, so the length was doubled again.
+The longer mirror then left its own Vds - Vdsat at 22 mV at ff_hot, because its
+Vds is its Vgs plus the drop across the cascode bias resistor less the cascode's
+Vgs. A wider mirror (w 128 um) lowered Vgs and Vds together and gained nothing.
+The bias resistor was raised from 25 kohm to 35 kohm, which gave the mirror
+96 mV of margin at ff_hot and left the ibias pin 0.539 V below vdd at ss_cold
+(ibias_pin_margin, at least 0.4 V), as it is in the ``.ci/run`` on a clean clone
+of commit 75bbec3. Once the OTA load had returned to its original size (19.2 pA
+at ff_hot), the longer follower took the figure to 19.0 pA there.
 
 .. list-table:: Input noise, 1 Hz to 10 kHz, high range (``noise``)
    :header-rows: 1
@@ -829,14 +833,14 @@ The pair units, their dummies and the replica went from l 0.35 um to l 0.3 um at
 the same width, which is below the 0.35 to 0.5 um that the architecture gives
 for the pairs. The same bench then read 0.878 V on the schematic of the input
 stage and 0.877 V with it extracted (crossings run below). At ss_cold the pair
-needs 0.847 V in the ``.ci/run`` on a clean clone of commit 75bbec3. Each unit's gate area
-falls from 70 to 60 um2, the pairs' 1/f noise rises by the same ratio, and
-``signoff run signoff/dial_inpair.toml`` gives a pair offset difference of
-sigma 1.05 mV over 30 samples at each corner, at worst 2.51 mV (ss_cold,
-sample 9), against 1.01 mV and 2.10 mV before and the row's 4.2 mV. The layout
-keeps its outline (14,533 um2), its DRC and its LVS match. Wider units would
-have bought 21 mV only for twice the gate area on inn, and a smaller tail
-current would have cost the first stage's gm.
+needs 0.847 V in the ``.ci/run`` on a clean clone of commit 75bbec3. Each unit's
+gate area falls from 70 to 60 um2, the pairs' 1/f noise rises by the same ratio,
+and ``signoff run signoff/dial_inpair.toml`` gives a pair offset difference of
+sigma 1.05 mV over 30 samples at each corner, at worst 2.51 mV (ss_cold, sample
+9), against 1.01 mV and 2.10 mV before and the row's 4.2 mV. The layout keeps
+its outline (14,533 um2), its DRC and its LVS match. Wider units would have
+bought 21 mV only for twice the gate area on inn, and a smaller tail current
+would have cost the first stage's gm.
 
 Interlock against a runt as long as a phase delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

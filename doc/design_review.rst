@@ -22,15 +22,15 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
        pair of 140 um2 needs a source-gate voltage above 1.08 V at 20 uA and
        the tail falls into triode.
      - high
-     - Short, wide pairs (w 400 um in two units, l 0.35 um at first and
-       l 0.3 um since the crossings run) in weak to moderate inversion on a
-       20 uA lvt tail. The first cut gave the active pair 0.875 V, the
-       steering switch 5.8 mV and the tail 0.29 V at ss_cold. The crossings
-       run then found 0.904 V at sf, 0 C, 1.62 V, and the shorter pairs read
-       0.877 V there (design notes, pair source-gate voltage). In
-       the ``.ci/run`` on a clean clone of commit 75bbec3 the active pair needs at most 0.847 V and the tail keeps at
-       least 0.317 V (both ss_cold), and the steering drop is at most
-       11.3 mV (ss_hot).
+     - Short, wide pairs (w 400 um in two units, l 0.35 um at first and l
+       0.3 um since the crossings run) in weak to moderate inversion on a 20 uA
+       lvt tail. The first cut gave the active pair 0.875 V, the steering
+       switch 5.8 mV and the tail 0.29 V at ss_cold. The crossings run then
+       found 0.904 V at sf, 0 C, 1.62 V, and the shorter pairs read 0.877 V
+       there (design notes, pair source-gate voltage). In the ``.ci/run`` on a
+       clean clone of commit 75bbec3 the active pair needs at most 0.847 V and
+       the tail keeps at least 0.317 V (both ss_cold), and the steering drop is
+       at most 11.3 mV (ss_hot).
      - ``headroom`` rows pair_vsg, steering_drop, tail_headroom at every
        corner.
    * - DR2
@@ -39,9 +39,10 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
        puts the ibias pin above vdd.
      - high
      - Follower and every bias PMOS on pfet_01v8_lvt, resistor-biased
-       low-voltage cascode in dial_bias. The ibias pin sat 0.64 V below vdd
-       at ss_cold in the first cut, and 0.539 V below it in the ``.ci/run`` on a clean clone of commit 75bbec3,
-       with the longer bias mirror and its 35 kohm cascode resistor (R5).
+       low-voltage cascode in dial_bias. The ibias pin sat 0.64 V below vdd at
+       ss_cold in the first cut, and 0.539 V below it in the ``.ci/run`` on a
+       clean clone of commit 75bbec3, with the longer bias mirror and its
+       35 kohm cascode resistor (R5).
      - ``headroom`` rows ibias_pin_margin and follower_source_headroom,
        ``psrr`` rows at every corner.
    * - DR3
@@ -53,7 +54,8 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
        800 um of idle pair (77 nA at 0.66 V), so the mirror load was widened,
        which put the nodes at 0.58 V with 12 nA at ss_hot in the first cut.
        With the lvt mirror load of R2 the higher node is at most 0.598 V
-       (ss_cold) and the leakage at most 0.138 nA (ss_hot) in the ``.ci/run`` on a clean clone of commit 75bbec3.
+       (ss_cold) and the leakage at most 0.138 nA (ss_hot) in the ``.ci/run``
+       on a clean clone of commit 75bbec3.
      - ``headroom`` rows first_stage_nodes and idle_pair_leakage at every
        corner, zero and full scale.
    * - DR4
@@ -99,7 +101,8 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
      - ``overload`` row overload_recovery at ss_hot and ff_hot, printing the
        peak of inn and of the idle pair's gate-to-well voltage.
    * - DR9
-     - Noise: the filter and buffer add more than the architecture first allowed.
+     - Noise: the filter and buffer add more than the architecture first
+       allowed.
      - medium
      - Filter and buffer budget of 10 pA, wide lvt follower, long bias
        devices.
@@ -131,8 +134,9 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
      - ``handover`` row handover_dead_time at every corner. A run at tt with
        the precharge switches removed gave 160 ns of dead time in 4 us (about
        20 ns at each handover) and a 361 mV dip of the pair sources. With the
-       precharge the same run gave no dead time and a dip of 52 mV, and
-       the ``.ci/run`` on a clean clone of commit 75bbec3 gives 0 ns at every corner.
+       precharge the same run gave no dead time and a dip of 52 mV, and the
+       ``.ci/run`` on a clean clone of commit 75bbec3 gives 0 ns at every
+       corner.
 
 Review of the first cut
 -----------------------
@@ -192,7 +196,8 @@ below did not hold, and each was fixed in the circuit. The runs named are
        conductance against the follower's gm.
      - medium
      - Follower source units of w 80 um and l 4 um. 43.4 dB (high range) and
-       44.4 dB (low range) at the worst corner, ss_hot, in the ``.ci/run`` on a clean clone of commit 75bbec3.
+       44.4 dB (low range) at the worst corner, ss_hot, in the ``.ci/run`` on a
+       clean clone of commit 75bbec3.
      - ``psrr`` rows psrr_high and psrr_low, and the project's psrr_high_margin
        and psrr_low_margin at 40 dB.
    * - R5
@@ -237,8 +242,8 @@ Review of the repairs
        without closing a second loop through cf, which latched in one variant
        and oscillated at 350 kHz in another (design notes, section on the
        overload clamp). vota still reached 1.1 mV at ss_hot in the clamp's
-       design runs. The switched clamp recovers in 79.3 us there in
-       the ``.ci/run`` on a clean clone of commit 75bbec3, inside the 100 us row.
+       design runs. The switched clamp recovers in 79.3 us there in the
+       ``.ci/run`` on a clean clone of commit 75bbec3, inside the 100 us row.
      - ``overload`` row overload_recovery at ss_hot and ff_hot.
    * - C2
      - A clamp in the substrate leaks nanoamperes or misses the recovery.
