@@ -81,8 +81,8 @@ sensor as a current source with 10 pF and 10 Mohm from iin to vref, and 2 pF on
 out. The ibias source is fed from vdd, so the supply current figures include
 its 10 uA.
 
-A few rows judge one block alone, and their benches drive that block with ideal
-sources in place of these pins and of the blocks around it:
+A few benches judge a block alone or the loop opened, and they drive it with
+ideal sources in place of these pins and of the blocks around it:
 
 .. list-table::
    :header-rows: 1
