@@ -18,10 +18,11 @@ Linear Analog CMOS IC's", section 3.2.
 
 .. code-block:: text
 
-                    +------------------- dial_feedback --------------------+
+                    +-------------------- dial_feedback --------------------+
                     | cf from inn to vota, shared by both ranges            |
                     | rf_high from inn to fh, rf_low from inn to fl         |
-                    | force gates fh, fl to vota; sense gates fh, fl to vsense |
+                    | force gates fh, fl to vota                            |
+                    | sense gates fh, fl to vsense                          |
                     +-------------------------------------------------------+
                         ^ inn                   ^ vota          | vsense
      iin ---------------+                       |               v
@@ -73,24 +74,62 @@ Ports
 Pin requirements
 ----------------
 
-Every figure of this datasheet was simulated with these sources and loads:
-vref through 100 ohm, clk through 200 ohm with 5 ns edges, rng through
-10 kohm, ibias from a current source with 10 Mohm in parallel, the sensor as a
-current source with 10 pF and 10 Mohm from iin to vref, and 2 pF on out.
+Every figure of the whole channel in this datasheet was simulated with these
+sources and loads: vref through 100 ohm, clk through 200 ohm with 5 ns edges,
+rng through 10 kohm, ibias from a current source with 10 Mohm in parallel, the
+sensor as a current source with 10 pF and 10 Mohm from iin to vref, and 2 pF on
+out. The ibias source is fed from vdd, so the supply current figures include
+its 10 uA.
+
+A few benches judge a block alone or the loop opened, and they drive it with
+ideal sources in place of these pins and of the blocks around it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Rows
+     - Ideal drive
+   * - ``feedback``
+     - rf_high, rf_low, range_change_open
+     - inn held at 0.45 V and vota at 0.15 V by ideal sources, rng through
+       10 kohm
+   * - ``clamp``
+     - clamp_leakage
+     - inn forced 4 mV either side of an ideal vref, vota held at 0.085 V
+   * - ``inpair_offset``
+     - pair_offset_difference
+     - dp and dn held at 0.6 V, inp, inn, vref and the six phases on ideal
+       sources, pbias from an lvt diode fed with an ideal 2.5 uA
+   * - ``clkdrv``
+     - reset_steering_overlap, precharge_overlap, tail_open, phase_delay
+       and their mismatch rows
+     - the driver alone on its own supply source, clk through 200 ohm, the
+       switch gates of dial_inpair as its loads with their other terminals on
+       ideal sources
+   * - ``loop``
+     - phase_margin_high, phase_margin_low
+     - the loop opened at vota by an ideal voltage and current injection
 
 vref
    The reference must sink the charge of the idle pair's well. With the clock
    running, the channel's own average current into vref is 1.60 uA at tt, at
    zero input and at 3 uA on the low range alike (``datasheet_ripple`` of
-   ``make datasheet``). With the clock stopped it is 0.16 nA at tt (``model``
-   bench, static phases). The sensor's own current returns through vref on top
-   of this. The reference source must hold vref within the 100 ohm of the
+   ``make datasheet`` on commit 4261e97). With the clock stopped the pin
+   carries 0.165 nA at tt (``model`` bench, static phases, same run). Nearly
+   all of that is the fixture's 10 Mohm sensor resistor across the loop's
+   systematic input offset, because the loop holds iin 1.58 mV above vref at
+   tt, which drives 0.158 nA through it. The channel's own share is the idle
+   pair's leakage through its reset switch, 0.007 nA at tt (row
+   idle_pair_leakage). The sensor's own current returns through vref on top of
+   this. The reference source must hold vref within the 100 ohm of the
    fixture, and a 20 pF MIM capacitor inside the block decouples it beside the
    input stage.
 
 ibias
    The pin sits at least 0.4 V below vdd at every corner (0.54 V at ss_cold,
-   row ibias_pin_margin), so a PMOS current source can feed it.
+   row ibias_pin_margin of the table below), so a PMOS current source can feed
+   it.
 
 clk
    A rail-to-rail clock of 1 MHz and 50% duty. The first inverter is the
@@ -112,22 +151,57 @@ out
 Electrical characteristics
 --------------------------
 
-The table holds every row of the specification and of the project's own
-margins, from ``signoff run signoff/dial.toml`` and ``signoff run
-signoff/dial_inpair.toml``. Each figure is the worst over the five corners (tt;
-ss at 1.62 V, 0 and 105 C with high passives; ff at 1.98 V, 0 and 105 C with
-low passives) and, where a row has samples, over its fixed-seed mismatch
-samples. "Source" says where the figure comes from: the channel with the input
-stage from its Magic extraction and the other blocks from their schematics, the
-input stage's extracted layout alone, or the model. The noise figures are
-estimates from .noise in each static phase, weighted by the duty cycle, because
-ngspice has no periodic noise analysis and its devices are silent in transient.
-The table is generated by ``doc/characteristics.py`` (``make characteristics``)
-from the ``.ci/run`` on a clean clone of commit 75bbec3, in which both
-configurations ended with SIGNOFF PASS. A row without a run at tt has samples
-there only, or is judged at other corners only.
+The first table holds every row of the specification and of the project's own
+margins, and the second the figures of the same runs that no row judges. Min
+and Max are the least and the greatest value over the corners and mismatch
+samples where the row runs, each with the corner (and sample) that gave it.
+Typ is the value at tt, or the mean of the tt samples for a row with samples.
+The corners are tt at 1.8 V and 27 C, ss at 1.62 V and 0 or 105 C with high
+passives, and ff at 1.98 V and 0 or 105 C with low passives. "Source" says
+where a figure comes from: the channel with the input stage from its Magic
+extraction and the other blocks from their schematics, the input stage's
+extracted layout alone, or the model.
+
+The supply current rows include the 10 uA that the fixture's bias source draws
+from vdd into the ibias pin. The transimpedance is the change of out from zero
+to full scale over the input current in the ``main`` bench, with the clock
+running, and the output levels are that bench's averages of out over two clock
+periods. The input offset is v(iin) less v(vref) at zero input on the high
+range, in each static phase, from the 30 mismatch samples of the ``ratio``
+bench at each corner. Its mean over a corner's samples is the systematic
+offset, and its spread is the standard deviation of the phase that spreads
+more. Without mismatch the loop holds iin 1.58 mV above vref at tt in either
+phase and range (the offsets that the ``model`` bench's whole-channel deck
+prints, in the same run and in ``make datasheet`` on commit 4261e97). Over the
+samples at tt the mean is 1.78 mV and the standard deviation 0.97 mV.
+Transimpedance and ratio are always taken against the zero-input output of the
+same run, so the offset does not enter them. The
+noise figures are estimates from .noise in each static phase, weighted by the
+duty cycle, because ngspice has no periodic noise analysis and its devices are
+silent in transient.
+
+The tables are generated by ``doc/characteristics.py`` (``make
+characteristics``) from ``signoff run -j 2`` of signoff/dial.toml and
+signoff/dial_inpair.toml on a clean clone of commit 09320db, in which both
+configurations ended with SIGNOFF PASS. Its circuits and layout are those of the
+``.ci/run`` of commit 75bbec3 whose worst figures the README gives, its benches
+differ only in shared includes and printed lines, and every figure that both
+runs give is the same.
 
 .. include:: characteristics.rst
+
+Checks not run
+--------------
+
+These checks were not run, and no figure of this datasheet covers them:
+
+- antenna rules, which the DRC of dial_inpair in ``signoff run
+  signoff/dial_inpair.toml`` leaves aside,
+- metal density, for which no rule was checked on dial_inpair,
+- DRC, LVS and extraction of every block but dial_inpair, which are not drawn
+  yet and are simulated from their schematics with estimated wire loads,
+- a periodic noise analysis of the clocked channel, which ngspice lacks,
+- a settling time after power-up on its own (see Power-up).
 
 Model
 -----
@@ -302,7 +376,9 @@ plot names its run in its footnote.
 
    Input noise current density, high range. Both static phases from the whole
    channel's .noise, and the model's switched estimate with a cycling factor
-   of 1.
+   of 1. The legend gives each curve's integral from 1 Hz to 10 kHz, and the
+   plot gives the duty-weighted figure against the 50 pA of row noise_high.
+   The row limits the integral only and implies no limit on the density.
 
 .. figure:: transimpedance.png
 
@@ -330,4 +406,4 @@ symmetry. The layout is DRC clean and matches its schematic in LVS
 
 .. figure:: dial_inpair.png
 
-   dial_inpair, from ``make layout-image``.
+   dial_inpair, from ``make layout-image``, with a scale bar under the cell.

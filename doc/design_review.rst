@@ -22,11 +22,15 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
        pair of 140 um2 needs a source-gate voltage above 1.08 V at 20 uA and
        the tail falls into triode.
      - high
-     - Short, wide pairs (w 400 um, l 0.35 um, in two units) in weak to
-       moderate inversion on a 20 uA lvt tail. Active pair at 0.875 V,
-       steering switch 5.8 mV, tail 0.29 V at ss_cold. The crossings run
-       found 0.904 V at sf, 0 C, 1.62 V, so the pairs are now l 0.3 um
-       (0.877 V there; design notes, pair source-gate voltage).
+     - Short, wide pairs (w 400 um in two units, l 0.35 um at first and l
+       0.3 um since the crossings run) in weak to moderate inversion on a 20 uA
+       lvt tail. The first cut gave the active pair 0.875 V, the steering
+       switch 5.8 mV and the tail 0.29 V at ss_cold. The crossings run then
+       found 0.904 V at sf, 0 C, 1.62 V, and the shorter pairs read 0.877 V
+       there (design notes, pair source-gate voltage). In the ``.ci/run`` on a
+       clean clone of commit 75bbec3 the active pair needs at most 0.847 V and
+       the tail keeps at least 0.317 V (both ss_cold), and the steering drop is
+       at most 11.3 mV (ss_hot).
      - ``headroom`` rows pair_vsg, steering_drop, tail_headroom at every
        corner.
    * - DR2
@@ -35,8 +39,10 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
        puts the ibias pin above vdd.
      - high
      - Follower and every bias PMOS on pfet_01v8_lvt, resistor-biased
-       low-voltage cascode in dial_bias. The ibias pin sits 0.64 V below vdd
-       at ss_cold.
+       low-voltage cascode in dial_bias. The ibias pin sat 0.64 V below vdd at
+       ss_cold in the first cut, and 0.539 V below it in the ``.ci/run`` on a
+       clean clone of commit 75bbec3, with the longer bias mirror and its
+       35 kohm cascode resistor (R5).
      - ``headroom`` rows ibias_pin_margin and follower_source_headroom,
        ``psrr`` rows at every corner.
    * - DR3
@@ -45,8 +51,11 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
        bias.
      - high
      - First-stage nodes held low. The budget of 0.7 V was not enough for
-       800 um of idle pair (77 nA at 0.66 V), so the mirror load was widened
-       and the nodes now sit at 0.58 V (12 nA at ss_hot).
+       800 um of idle pair (77 nA at 0.66 V), so the mirror load was widened,
+       which put the nodes at 0.58 V with 12 nA at ss_hot in the first cut.
+       With the lvt mirror load of R2 the higher node is at most 0.598 V
+       (ss_cold) and the leakage at most 0.138 nA (ss_hot) in the ``.ci/run``
+       on a clean clone of commit 75bbec3.
      - ``headroom`` rows first_stage_nodes and idle_pair_leakage at every
        corner, zero and full scale.
    * - DR4
@@ -92,7 +101,8 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
      - ``overload`` row overload_recovery at ss_hot and ff_hot, printing the
        peak of inn and of the idle pair's gate-to-well voltage.
    * - DR9
-     - Noise: the filter and buffer add more than the architecture first allowed.
+     - Noise: the filter and buffer add more than the architecture first
+       allowed.
      - medium
      - Filter and buffer budget of 10 pA, wide lvt follower, long bias
        devices.
@@ -124,7 +134,9 @@ that covers the case, or the run that showed it. Rows marked *pending* stand in
      - ``handover`` row handover_dead_time at every corner. A run at tt with
        the precharge switches removed gave 160 ns of dead time in 4 us (about
        20 ns at each handover) and a 361 mV dip of the pair sources. With the
-       precharge the dead time is zero and the dip 52 mV.
+       precharge the same run gave no dead time and a dip of 52 mV, and the
+       ``.ci/run`` on a clean clone of commit 75bbec3 gives 0 ns at every
+       corner.
 
 Review of the first cut
 -----------------------
@@ -149,18 +161,22 @@ below did not hold, and each was fixed in the circuit. The runs named are
        1.29 V during the overload.
      - medium
      - dial_clamp: a 400 um lvt diode from inn to vref behind a switch that
-       closes only when vota falls below about 40 mV, every device in one
-       p-well on vref inside a deep n-well. 79.4 us at ss_hot, 48.9 us at
-       ff_hot.
+       closes only when vota falls below about 40 mV. The diode and the switch
+       sit in one p-well on vref inside a deep n-well, and the reference,
+       sense and driver NMOS in the substrate on vss. The clamp recovered in
+       79.4 us at ss_hot and 48.9 us at ff_hot in its design runs (design
+       notes, overload clamp), and in 79.3 us at ss_hot in the ``.ci/run`` on
+       a clean clone of commit 75bbec3.
      - ``overload`` row overload_recovery at ss_hot and ff_hot, ``clamp`` row
        clamp_leakage at every corner.
    * - R2
      - fs at 105 C: the idle pair leaked 25.0 nA (1.98 V) and 22.2 nA (1.62 V)
        into vref against 20 nA, with dn at 0.60 V.
      - medium
-     - OTA mirror load on nfet_01v8_lvt of the same size, dn 0.486 V, 4.7 nA.
-       The drawn pair units share their drains (29 um2 of drain junction a
-       unit against 58 um2).
+     - OTA mirror load on nfet_01v8_lvt of the same size, which gave dn
+       0.486 V and 4.7 nA there, and 1.45 nA in the crossings run after the
+       pair and interlock repairs. The drawn pair units share their drains
+       (29 um2 of drain junction a unit against 58 um2).
      - ``headroom`` row idle_pair_leakage at every corner, and at fs_hot_1v98
        and fs_hot_1v62 in the crossings run.
    * - R3
@@ -169,17 +185,19 @@ below did not hold, and each was fixed in the circuit. The runs named are
        range was checked.
      - low
      - ``headroom`` runs both ranges at zero and full scale and prints the
-       second stage's vota less its vdsat. 0.0879 and 0.0865 V after the lvt
-       mirror load, which moved the OTA's systematic offset. That is not
-       margin of the second stage, as the design notes say.
+       second stage's vota less its vdsat. The lvt mirror load gave 0.0879
+       and 0.0865 V there by moving the OTA's systematic offset, which is not
+       margin of the second stage (design notes). The crossings run after the
+       pair and interlock repairs read 0.0867 V there.
      - ``headroom`` rows vota_floor and second_stage_saturation, both ranges,
        every corner and the crossings run.
    * - R4
      - psrr_high 33.8 dB at ss_cold, set by the follower source's output
        conductance against the follower's gm.
      - medium
-     - Follower source units of w 80 um and l 4 um. 43.5 dB (high range) and
-       44.4 dB (low range) at the worst corner, ss_hot.
+     - Follower source units of w 80 um and l 4 um. 43.4 dB (high range) and
+       44.4 dB (low range) at the worst corner, ss_hot, in the ``.ci/run`` on a
+       clean clone of commit 75bbec3.
      - ``psrr`` rows psrr_high and psrr_low, and the project's psrr_high_margin
        and psrr_low_margin at 40 dB.
    * - R5
@@ -188,7 +206,8 @@ below did not hold, and each was fixed in the circuit. The runs named are
      - medium
      - Bias mirror w 64 um and l 16 um with a 35 kohm cascode bias resistor,
        lvt OTA mirror load, follower w 50 um and l 2 um. No filter on the
-       follower source's gate (C3). 16.5 pA at tt, 19.0 pA at ff_hot.
+       follower source's gate (C3). 16.5 pA at tt and 19.0 pA at ff_hot in
+       the ``.ci/run`` on a clean clone of commit 75bbec3.
      - ``noise`` row noise_high and the project's noise_high_margin at 20 pA,
        split by device in the design notes.
    * - R6
@@ -196,8 +215,10 @@ below did not hold, and each was fixed in the circuit. The runs named are
        every delay stage's ramp moved in the same direction on an edge.
      - low
      - Each delay stage is two rc half-delays whose ramps move in opposite
-       directions. td is at most 8.67 ns at the crossings and 9.34 ns at the
-       corners (ss_cold).
+       directions. td was then at most 8.67 ns at the crossings and 9.34 ns
+       at the corners (ss_cold), and 9.36 ns at the corners after the later
+       interlock repair (design notes). Its least is 3.38 ns (ff_cold) in
+       the ``.ci/run`` on a clean clone of commit 75bbec3.
      - ``clkdrv`` rows at every corner, phase_delay_mismatch with 10 samples
        at ss_cold and ff_cold, and the crossings run.
 
@@ -220,14 +241,19 @@ Review of the repairs
      - Not fixed as stated. No circuit outside dial_ota held vota off vss
        without closing a second loop through cf, which latched in one variant
        and oscillated at 350 kHz in another (design notes, section on the
-       overload clamp). vota still reaches 1.1 mV at ss_hot. The switched
-       clamp recovers in 79.4 us there, inside the 100 us row.
+       overload clamp). vota still reached 1.1 mV at ss_hot in the clamp's
+       design runs. The switched clamp recovers in 79.3 us there in the
+       ``.ci/run`` on a clean clone of commit 75bbec3, inside the 100 us row.
      - ``overload`` row overload_recovery at ss_hot and ff_hot.
    * - C2
      - A clamp in the substrate leaks nanoamperes or misses the recovery.
      - high
-     - lvt clamp in a p-well on vref inside a deep n-well, with a series switch
-       that keeps the diode off inn in normal operation. 2.36 pA at ff_hot.
+     - lvt diode and series switch in a p-well on vref inside a deep n-well,
+       the switch keeping the diode off inn in normal operation. The devices
+       that drive the switch sit in the substrate on vss, since their source
+       junctions would conduct into a well on vref. The leakage into inn was
+       2.36 pA at ff_hot in the ``.ci/run`` on a clean clone of commit
+       75bbec3.
      - ``clamp`` row clamp_leakage with 4 mV across it in each direction, at
        every corner.
    * - C3
@@ -239,5 +265,95 @@ Review of the repairs
    * - C4
      - A follower source of twice the length gives only 39.4 dB at ss_cold.
      - medium
-     - Four times the length (l 4 um), 43.6 dB at ss_cold.
+     - Four times the length (l 4 um), which gave 43.6 dB at ss_cold when it
+       was made (design notes, supply rejection of the follower).
      - ``psrr`` rows and the 40 dB margin rows.
+
+Review of the signed-off channel
+--------------------------------
+
+The channel as signed off on both configurations was reviewed by reading its
+netlists, extraction, layout script, datasheet and README, by trying a clean
+clone as a new user would, and by runs of copies of its benches at the five
+corners and the crossings. The extracted input stage is symmetric (the source
+nets csa and csb carry 252.96 and 252.97 fF), the reset and steering race keeps
+at least 257 mV of margin at ss_hot_lowrc, and the clamp closes only below a
+vota of 38 to 47 mV, under the 85 mV that vota keeps in normal operation. The
+cases below did not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A clean clone with an empty HOME: ``make main``, the README's first
+       command, stopped after 0.5 s because build/gds/dial_inpair.gds was
+       made only by ``make layout``, and the README gave no order. The README
+       also said that ``.ci/run`` installs what is missing, but Debian has no
+       magic package and its ngspice is 44.2.
+     - high
+     - Every target that simulates depends on the GDS, which is drawn again
+       only when its script is newer, and ``make layout`` keeps Magic's
+       output in build/layout.log. ``make main`` prints its figures with
+       their units. ``.ci/run`` checks for Magic, netgen, KLayout, ngspice 45
+       or later, the sky130A PDK and signoff and stops with a message where
+       one is missing, and installs only numpy and pytest from PyPI and make
+       or python3 from Debian. The README says which tools come with the
+       machine.
+     - ``make test`` (165 tests passed, 7 s) and ``make main`` (the layout
+       drawn first, gain_error_pct 2.01 %, 5 min 16 s on one core) on a
+       clean clone of commit 39b7570 with an empty HOME. The ``.ci/run``
+       checks were tried with magic missing, with an ngspice that reports
+       44.2 and with PDK_ROOT unset, and stopped each time with its message.
+   * - S4
+     - The clamp's netlist comment, the design notes and rows R1 and C2 put
+       every clamp device in the vref p-well, but only the switch and the
+       diode units have their body on vref. The reference, sense and driver
+       NMOS have body vss. A copy with those three on vref drew 660 nA from
+       vref at ss_hot and ff_hot through forward-biased source junctions,
+       which clamp_leakage, the current into inn, cannot see.
+     - medium
+     - The design notes and rows R1 and C2 give the switch and the diode in
+       the p-well and the other NMOS in the substrate on vss. The netlist
+       comment is corrected with the circuit, and in the layout only the
+       switch and the diode go in the p-well.
+     - The clamp's own block row on its current from vref at the hot corners,
+       once dial_clamp is drawn.
+   * - S5
+     - Datasheet: the clock-stopped vref current of 0.16 nA is the sensor's
+       10 Mohm across the loop's 1.58 mV systematic input offset, which the
+       datasheet did not give. The characteristics table gave only the worst
+       of each row, with no min, typ and max, no transimpedance and no output
+       levels, and the supply current included the 10 uA bias input unsaid.
+     - medium
+     - ``ratio`` prints the input offset of each phase at zero input. The
+       table gives min, typ and max with units and conditions, adds the
+       transimpedance and output levels from the ``main`` logs and the offset
+       and its spread from the ``ratio`` logs, and the new row
+       supply_current_corners holds the supply current, bias input included,
+       at every corner. The datasheet explains the vref current, names the
+       checks that were not run and the benches that drive a block ideally.
+       Each plot names its run, the noise plot gives its integral against
+       the 50 pA limit, and the layout image has a scale bar.
+     - Tests of doc/characteristics.py, doc/plots.py, the layout image
+       script and tools/figures.py on their cases. The table from ``signoff
+       run -j 2`` of both configurations on a clean clone of commit 09320db
+       (both SIGNOFF PASS, 68 min of wall time for signoff/dial.toml), the
+       plots from ``make datasheet`` on commit 4261e97.
+   * - S6
+     - The design notes and the review stated figures of the first cut in
+       the present tense (first-stage node 0.58 V, ibias margin 0.64 V, a
+       49 kohm delay element, the first noise split, the source nets'
+       coupling of the first extraction).
+     - low
+     - A past failure keeps its figure and says that it was then. A statement
+       about the circuit as it stands names its run, the ``.ci/run`` on a
+       clean clone of commit 75bbec3 where that run gives the figure, or the
+       earlier run that gave it. The coupling was read again from the present
+       extraction.
+     - Reading.

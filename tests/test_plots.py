@@ -129,10 +129,38 @@ def test_ripple_is_taken_about_the_time_weighted_mean():
 
 def test_missing_run_fails_with_a_message():
     result = subprocess.run(
-        [sys.executable, str(SCRIPT), "--runs", "tests/cases/plots/no_runs",
+        [sys.executable, str(SCRIPT), "--runs", "tests/cases/plots/no_runs", "--label", "a test",
          "--log", "tests/cases/plots/sim_good.txt", "--out", "tests/cases/plots/no_runs"],
         cwd=ROOT, capture_output=True, text=True, timeout=60,
     )
     assert result.returncode == 1
     assert "model_noise.csv is missing" in result.stderr
     assert not (CASES / "no_runs").exists()
+
+
+def test_noise_totals_come_from_the_model_benchs_logs():
+    totals = plots.noise_totals(CASES / "model_run")
+    assert totals["phase_a_a_per_rthz"] == pytest.approx(16.5419, rel=1e-9)
+    assert totals["phase_b_a_per_rthz"] == pytest.approx(16.6021, rel=1e-9)
+    assert totals["switched_a_per_rthz"] == 16.0002
+    assert totals["duty_weighted"] == 16.572
+
+
+@pytest.mark.parametrize("case, message", [
+    ("model_run_no_total", "no in_total_1"),
+    ("model_run_garbled", "noise_bench_pa is not a number"),
+    ("model_run_disagrees", "is not the duty-weighted figure"),
+    ("no_such_run", "is missing"),
+])
+def test_noise_totals_fail_on_a_bad_run(case, message):
+    with pytest.raises(plots.DataError, match=message):
+        plots.noise_totals(CASES / case)
+
+
+def test_noise_limit_is_the_rows():
+    config = plots.load_config("tests/cases/plots/config_with_model.toml")
+    assert plots.noise_limit(config) == 50
+    with pytest.raises(plots.DataError, match="no row noise_high"):
+        plots.noise_limit({"spec": [{"name": "noise_high_margin", "max": 20}]})
+    with pytest.raises(plots.DataError, match="noise_high has no max"):
+        plots.noise_limit({"spec": [{"name": "noise_high", "min": 20}]})
