@@ -91,6 +91,7 @@ first if `build/gds/dial_inpair.gds` is missing or older than its script.
 | `make signoff` | runs the whole sign-off of `signoff/dial.toml` |
 | `make crossings` | runs the short benches at the crossings of supply, temperature, process and passives in `sweeps/crossings.toml` (outside CI) |
 | `make runts` | runs the clock driver's interlock against runts of every width from 3 to 11.95 ns in `sweeps/runts.toml` (outside CI) |
+| `make pd-cases` | runs the power-down cases of `sweeps/powerdown.toml` at the five corners: a pd pulse during an overload and with the clock stopped, and 3 uA on the high range in power-down (outside CI) |
 | `make transfer` | measures the transfer from pair offset difference to ripple (outside CI) |
 | `make layout-image` | remakes `doc/dial_inpair.png` from the built GDS |
 | `make datasheet` | runs the curve benches of `sweeps/datasheet.toml` and the model bench at tt and plots the datasheet's typical curves into `doc/` (outside CI) |
