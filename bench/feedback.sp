@@ -22,7 +22,7 @@ xunit ua ub 0 sky130_fd_pr__res_high_po w=0.69 l=105.05
 
 .control
 option noinit
-save inn vota vsense xdut.fl half xdut.high_en xdut.low_en vinn#branch vua#branch
+save vdd#branch inn vota vsense xdut.fl half xdut.high_en xdut.low_en vinn#branch vua#branch
 
 * low range
 op
@@ -31,6 +31,10 @@ let rlow_kohm = (v(inn)-v(vsense))/(-i(vinn))/1e3
 echo "runit_kohm = $&runit_kohm"
 echo "rlow_kohm = $&rlow_kohm"
 set rlow = $&rlow_kohm
+
+* static supply current of the decoder and gate drivers, vdd feeds only the block
+let decoder_idd_na = -i(vdd)*1e9
+echo "decoder_idd_na = $&decoder_idd_na"
 
 * force gate over the vota range, stopping short of 0.45 V where no current flows
 dc vota 0.085 0.44 0.005
@@ -81,6 +85,8 @@ let rhigh_kohm = (v(inn)-v(vsense))/(-i(vinn))/1e3
 let ratio_nom = rhigh_kohm/$rlow
 echo "rhigh_kohm = $&rhigh_kohm"
 echo "ratio_nom = $&ratio_nom"
+let decoder_idd_na = -i(vdd)*1e9
+echo "decoder_idd_na = $&decoder_idd_na"
 dc vota 0.085 0.44 0.005
 let rforce = (v(vsense)-v(vota))/(-i(vinn))
 let rforce_high_kohm = vecmax(rforce)/1e3
