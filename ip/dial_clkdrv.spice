@@ -1,11 +1,18 @@
 .subckt dial_clkdrv vdd vss clk pd rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n
 
-* clock input, nor with pd so that power-down reads as a clock stopped low.
-* the smallest gate of the driver, against crowbar current on the slow clk edge
-xin1_pp clk_n_p pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xin1_p clk_n clk clk_n_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xin1_n clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xin1_np clk_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clock input, nand with pd_n so that power-down reads as a clock stopped low.
+* the smallest gate of the driver, against crowbar current on the slow clk edge.
+* the pd_n nmos sits at the output so that a running clk draws nothing from vdd
+xin1_p clk_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin1_pp clk_n pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin1_np clk_n pd_n clk_n_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin1_n clk_n_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* pd inverter
+xpdi_p pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdi_n pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* input buffer
 xin2_p chain0 clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xin2_n chain0 clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -197,7 +204,8 @@ xpa_op pre_a_n charge_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 xpa_on pre_a_n charge_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
-cw0 clk_n_p vss 1f
+cw0 clk_n_n vss 1f
+cw64 pd_n vss 2f
 cw1 clk_n vss 2f
 cw2 chain0 vss 2f
 cw3 drive1a vss 2f
