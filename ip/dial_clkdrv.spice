@@ -1,5 +1,11 @@
 .subckt dial_clkdrv vdd vss clk pd rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n
 
+* power-down leakage
+* the driver stays powered in power-down. every pmos that is then off with vdd
+* across it is at l=0.25 and about 1.7 times wider, stacked, or fed through cut,
+* because at l=0.15 it leaks about 0.1 ua per um at ff_hot. the delay chain and
+* taps are lengthened whole so that the readers of both ramps of a stage match
+
 * clock input, nand with pd_n so that power-down reads as a clock stopped low.
 * the smallest gate of the driver, against crowbar current on the slow clk edge.
 * the pd_n nmos sits at the output so that a running clk draws nothing from vdd
@@ -9,77 +15,90 @@ xin1_np clk_n pd_n clk_n_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xin1_n clk_n_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * pd inverter
-xpdi_p pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdi_p pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdi_n pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input buffer
-xin2_p chain0 clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin2_p chain0 clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.493 as=0.493 pd=3.98 ps=3.98
 xin2_n chain0 clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* sensor cut
+* cut opens the pull-ups that are off in power-down. it rises 45 to 95 ns after
+* pd, once the chain has flushed, so that the sensors still see a runt that pd
+* made, and falls at once when pd falls
+xcd_r pd pd_slow vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcd_c pd_slow vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcn_p1 cut_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcn_p2 cut_n pd_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcn_n1 cut_n pd cut_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcn_n2 cut_n1 pd_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcut_p cut cut_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcut_n cut cut_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * each delay stage is two rc half-delays whose ramps move in opposite directions,
 * so a process skew that moves an inverter threshold lengthens one crossing and
-* shortens the other. about 21 kohm into 132 fF each
+* shortens the other. about 17 kohm into 132 fF each
 
 * delay stage 1
-xs1a_p drive1a chain0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1a_p drive1a chain0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xs1a_n drive1a chain0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1a_r drive1a ramp1a vss sky130_fd_pr__res_high_po w=0.35 l=20
+xs1a_r drive1a ramp1a vss sky130_fd_pr__res_high_po w=0.35 l=16.3
 xs1a_c ramp1a vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xs1b_p drive1b ramp1a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xs1b_p drive1b ramp1a vdd vdd sky130_fd_pr__pfet_01v8 w=2.86 l=0.25 ad=0.8294 as=0.8294 pd=6.3 ps=6.3
 xs1b_n drive1b ramp1a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs1b_r drive1b ramp1b vss sky130_fd_pr__res_high_po w=0.35 l=20
+xs1b_r drive1b ramp1b vss sky130_fd_pr__res_high_po w=0.35 l=16.3
 xs1b_c ramp1b vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xs1c_p chain1 ramp1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs1c_p chain1 ramp1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.43 l=0.25 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
 xs1c_n chain1 ramp1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * delay stage 2
-xs2a_p drive2a chain1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2a_p drive2a chain1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xs2a_n drive2a chain1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2a_r drive2a ramp2a vss sky130_fd_pr__res_high_po w=0.35 l=20
+xs2a_r drive2a ramp2a vss sky130_fd_pr__res_high_po w=0.35 l=16.3
 xs2a_c ramp2a vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xs2b_p drive2b ramp2a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xs2b_p drive2b ramp2a vdd vdd sky130_fd_pr__pfet_01v8 w=2.86 l=0.25 ad=0.8294 as=0.8294 pd=6.3 ps=6.3
 xs2b_n drive2b ramp2a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs2b_r drive2b ramp2b vss sky130_fd_pr__res_high_po w=0.35 l=20
+xs2b_r drive2b ramp2b vss sky130_fd_pr__res_high_po w=0.35 l=16.3
 xs2b_c ramp2b vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xs2c_p chain2 ramp2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs2c_p chain2 ramp2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.43 l=0.25 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
 xs2c_n chain2 ramp2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * delay stage 3
-xs3a_p drive3a chain2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3a_p drive3a chain2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xs3a_n drive3a chain2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3a_r drive3a ramp3a vss sky130_fd_pr__res_high_po w=0.35 l=20
+xs3a_r drive3a ramp3a vss sky130_fd_pr__res_high_po w=0.35 l=16.3
 xs3a_c ramp3a vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xs3b_p drive3b ramp3a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xs3b_p drive3b ramp3a vdd vdd sky130_fd_pr__pfet_01v8 w=2.86 l=0.25 ad=0.8294 as=0.8294 pd=6.3 ps=6.3
 xs3b_n drive3b ramp3a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs3b_r drive3b ramp3b vss sky130_fd_pr__res_high_po w=0.35 l=20
+xs3b_r drive3b ramp3b vss sky130_fd_pr__res_high_po w=0.35 l=16.3
 xs3b_c ramp3b vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xs3c_p chain3 ramp3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs3c_p chain3 ramp3b vdd vdd sky130_fd_pr__pfet_01v8 w=1.43 l=0.25 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
 xs3c_n chain3 ramp3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * taps. every stage inverts, so chain1 and chain3 are clk inverted
 
 * tap 0
-xt0a_p d0_n chain0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt0a_p d0_n chain0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xt0a_n d0_n chain0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt0b_p d0 d0_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt0b_p d0 d0_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xt0b_n d0 d0_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tap 1
-xt1a_p d1 chain1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1a_p d1 chain1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xt1a_n d1 chain1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt1b_p d1_n d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1b_p d1_n d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xt1b_n d1_n d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tap 2
-xt2a_p d2_n chain2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2a_p d2_n chain2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xt2a_n d2_n chain2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt2b_p d2 d2_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2b_p d2 d2_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xt2b_n d2 d2_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tap 3
-xt3a_p d3 chain3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt3a_p d3 chain3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xt3a_n d3 chain3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt3b_p d3_n d3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt3b_p d3_n d3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xt3b_n d3_n d3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * each of the reset, steering and precharge gates of a pair also takes the other
@@ -89,10 +108,14 @@ xt3b_n d3_n d3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * pair b sensors
 * weak n against strong p so that an output reads off only near its rail. the tail
-* sensor's p is lvt to read the steering switch on within about 0.4 v of vdd
-xstb_p on_tail_b tail_b_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sensor's p is lvt to read the steering switch on within about 0.4 v of vdd.
+* every sensor that is off in power-down takes its pull-up through cut, since the
+* lvt sensor alone leaks about 1.1 ua at ff_hot
+xstb_c tail_b_s cut vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xstb_p on_tail_b tail_b_n tail_b_s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstb_n on_tail_b tail_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xspb_p on_pre_b pre_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xspb_c pre_b_s cut vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xspb_p on_pre_b pre_b_n pre_b_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xspb_n on_pre_b pre_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pair b reset
@@ -124,7 +147,8 @@ xsb_p3 steer_b_p2 steer_req_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.
 xsb_n1 steer_b on_pre_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsb_n2 steer_b rst_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsb_n3 steer_b steer_req_b_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsb_op tail_b_n steer_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb_oc steer_b_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsb_op tail_b_n steer_b steer_b_s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsb_on tail_b_n steer_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pair b precharge request
@@ -148,9 +172,13 @@ xpb_op pre_b_n charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 xpb_on pre_b_n charge_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pair a sensors
-xsta_p on_tail_a tail_a_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair a is steered in power-down, so its tail sensor's series pmos is held on,
+* only to match pair b
+xsta_c tail_a_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsta_p on_tail_a tail_a_n tail_a_s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsta_n on_tail_a tail_a_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xspa_p on_pre_a pre_a_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xspa_c pre_a_s cut vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xspa_p on_pre_a pre_a_n pre_a_s vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xspa_n on_pre_a pre_a_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pair a reset
@@ -174,13 +202,16 @@ xqa_p3 steer_req_a_n_p2 d0_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 
 xqa_p4 steer_req_a_n d3_n steer_req_a_n_p2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pair a steering
+* the driver's pull-up is off in power-down and goes through cut. pair b's has a
+* series pmos held on to match
 xsa_p1 steer_a on_pre_a steer_a_p1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsa_p2 steer_a_p1 rst_a steer_a_p2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsa_p3 steer_a_p2 steer_req_a_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsa_n1 steer_a on_pre_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsa_n2 steer_a rst_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsa_n3 steer_a steer_req_a_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsa_op tail_a_n steer_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa_oc steer_a_s cut vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsa_op tail_a_n steer_a steer_a_s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsa_on tail_a_n steer_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pair a precharge request
@@ -205,7 +236,6 @@ xpa_on pre_a_n charge_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 
 * wire loads
 cw0 clk_n_n vss 1f
-cw64 pd_n vss 2f
 cw1 clk_n vss 2f
 cw2 chain0 vss 2f
 cw3 drive1a vss 2f
@@ -269,4 +299,15 @@ cw60 charge_req_a_n vss 2f
 cw61 charge_a_p1 vss 1f
 cw62 charge_a_p2 vss 1f
 cw63 charge_a vss 2f
+cw64 pd_n vss 2f
+cw65 pd_slow vss 2f
+cw66 cut_n vss 2f
+cw67 cut_n1 vss 1f
+cw68 cut vss 5f
+cw69 tail_b_s vss 1f
+cw70 pre_b_s vss 1f
+cw71 tail_a_s vss 1f
+cw72 pre_a_s vss 1f
+cw73 steer_a_s vss 1f
+cw74 steer_b_s vss 1f
 .ends
