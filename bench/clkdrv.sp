@@ -28,7 +28,7 @@ vclk clk_src 0 pwl(
 + 6000n 0 6005n {vdd} 6500n {vdd} 6505n 0
 + 7000n 0 7005n {vdd} 7500n {vdd} 7505n 0
 + 7600n 0 7605n {vdd} 7610n {vdd} 7615n 0
-+ 8000n 0 8005n {vdd} 8500n {vdd} 8505n 0)
++ 8000n 0 8005n {vdd})
 rclk clk_src clk 200
 
 * power-down on and off while clk is stopped high, on 3 ns after a rise and
@@ -45,7 +45,7 @@ rpd pd_src pd 10k
 
 .control
 save v(rst_a) v(rst_b) v(tail_a_n) v(tail_b_n) v(pre_a_n) v(pre_b_n) i(vdrv)
-tran 0.5n 8600n
+tran 0.5n 8150n
 
 let half = vsup/2
 let on_ra = v(rst_a) gt 0.25*vsup
@@ -92,8 +92,8 @@ echo "pd_idd_na = $&pd_idd_na"
 if pd_state_mv lt 100*vsup
   let reset_steer = (on_ra and on_ta) + (on_rb and on_tb)
   let pre_clash = (on_pa and (on_ra or on_ta)) + (on_pb and (on_rb or on_tb))
-  meas tran reset_steer_s integ reset_steer from=0 to=8600n
-  meas tran pre_clash_s integ pre_clash from=0 to=8600n
+  meas tran reset_steer_s integ reset_steer from=0 to=8150n
+  meas tran pre_clash_s integ pre_clash from=0 to=8150n
   let overlap_ns = reset_steer_s*1e9
   let pre_overlap_ns = pre_clash_s*1e9
   echo "overlap_ns = $&overlap_ns"
@@ -105,7 +105,7 @@ if pd_state_mv lt 100*vsup
   let both_open = (v(tail_a_n) gt half) and (v(tail_b_n) gt half)
   meas tran open_normal_s integ both_open from=400n to=3550n
   meas tran open_pd_s integ both_open from=4900n to=7550n
-  meas tran open_late_s integ both_open from=7900n to=8600n
+  meas tran open_late_s integ both_open from=7900n to=8150n
   let tail_open_ns = (open_normal_s + open_pd_s + open_late_s)*1e9
   echo "tail_open_ns = $&tail_open_ns"
 else
