@@ -1203,3 +1203,243 @@ and include rules went with their cases. It no longer flags other dot cards
 or an instance with the wrong node count, which ngspice rejects when a bench
 runs. The first cut also let m= pass on a kit device, although copies made with
 m= share one mismatch draw there too, so the rule again covers every instance.
+
+Logic in power-down
+-------------------
+
+The clock driver and the range decoder stay powered in power-down, to hold the
+phases and the range. An off pfet_01v8 of w 1 um at l 0.15 um with the whole
+supply across it leaks 106.8 nA at ff_hot, 1.0 nA at ff_cold, 2.3 nA at ss_hot
+and 0.32 nA at tt. At ff_hot the same device leaks 0.42 nA at l 0.2 um,
+0.013 nA at l 0.25 um and 0.004 nA at l 0.3 um and beyond, two of them in
+series at l 0.15 um and w 2 um leak 4.7 nA, and nfet_01v8 at l 0.15 um leaks
+0.10 nA. The lvt tail sensor of the clock driver (w 2 um, l 0.35 um) leaks
+1148 nA, and 146 nA at l 0.5 um. These figures come from a deck of single
+devices run with ``signoff sim`` at each corner, which is not kept. The
+channel's row in power-down is at most 1 uA at every corner, and the analog
+blocks take about 0.6 uA of it at ff_hot, so the clock driver is held to
+0.2 uA and the range decoder with its gate drivers to 0.05 uA.
+
+Power-down state of the clock driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first gate of dial_clkdrv was a NOR of clk and pd. Forcing the inverted
+clock low is the state of a clock stopped high, so power-down steered pair b
+and held pair a at vref, the opposite of the phase table's clock stopped low.
+A transient at tt with pd high read rst_a at 1.8 V and tail_b_n at 0 V. The
+first gate is now a NAND of clk and the inverted pd, with the pd_n NMOS at the
+output, so that a clock that keeps running in power-down toggles only the clk
+devices and draws no current from vdd. The clkdrv bench now checks the state
+(below), and on the earlier netlist it prints no interlock figures.
+
+Clock driver
+~~~~~~~~~~~~
+
+Every PMOS that is off in power-down with the supply across it was lengthened,
+put behind a series device that opens in power-down, or left in a stack.
+
+.. list-table:: Power-down leakage paths of dial_clkdrv
+   :header-rows: 1
+
+   * - Devices
+     - Off in power-down
+     - Change
+   * - delay chain and taps (xin2, xs1 to xs3, xt0 to xt3)
+     - xin2, xs1b, xs2a, xs2c, xs3b, xt0b, xt1a, xt2b, xt3a (15.2 um)
+     - every PMOS of the chain and taps at l 0.25 um and 1.7 times the width,
+       so that both readers of a stage keep matching thresholds
+   * - tail sensors, precharge sensors, steering drivers
+     - the lvt tail sensor of pair b, both precharge sensors, pair a's
+       steering driver
+     - a series pfet_01v8 at l 0.25 um on the pull-up, opened by cut. The
+       tail sensor of pair a and the steering driver of pair b carry the same
+       device held on, so that both pairs match
+   * - pd inverter, cut gate
+     - one PMOS each
+     - l 0.5 um, since neither is timed
+   * - reset, steering and precharge stacks
+     - two or three in series
+     - none, the stack leaks under 5 nA
+
+Lengthening cannot save the lvt tail sensor, which must read the steering
+switch on within about 0.4 V of vdd for the interlock's race fix (see the
+interlock against a runt as long as a phase delay). The signal cut therefore
+opens its pull-up in power-down. Cut is the AND of pd and a copy of pd delayed
+by 100 kohm of res_high_po into 1 pF of MIM. It rises 45 ns (ff_cold) to 94 ns
+(ss_cold) after pd, once the delay chain has flushed whatever edge or runt pd
+made, and falls 1.3 to 2.4 ns after pd falls, before the first clock edge
+reaches the decode. A cut without the delay would blind the sensors of pair b
+while a runt made by the pd edge could still steer it.
+
+The reset pull-ups, the tail sensors and their loads are otherwise unchanged,
+so the ratio on which the race fix rests is kept, apart from the series
+device in each tail sensor's pull-up.
+
+With the delay resistors unchanged, the longer chain PMOS slowed each delay
+stage from 8.2 to 9.5 ns at ss_cold and from 3.8 to 4.3 ns at ff_cold, through
+the heavier gates on the chain nodes. A dc sweep of one reader moved its
+threshold by only 4% of vdd. Each rc half-delay went from
+20 um (about 21 kohm) to 16.3 um (about 17 kohm) of res_high_po to bring td
+back inside its row.
+
+The clkdrv bench checks power-down at several phases of clk. pd is driven
+through 10 kohm with 5 ns edges and is raised and lowered while clk is stopped
+high, raised 3 ns after a rise and lowered 3 ns before a fall, raised while clk
+is low and lowered 3 ns before a rise, and raised within a 10 ns runt and
+lowered 3 ns after a rise. The interlock rows cover the whole run. tail_open
+covers the normal periods and every power-down edge except the one within the
+runt. A runt can open the tail because its request ends before the next tap
+takes over. On the earlier netlist the clkdrv bench's eight clk runts opened it
+for 4.6 ns (ff_hot) to 11.7 ns (ss_cold) in all, which the row has always left
+out, and a pd edge within a runt only shortens the runt. With that edge
+included the row read 1.42 ns at ff_cold and 1.18 ns at ff_hot. The bench reads
+the six outputs one whole period into the long power-down and prints the
+largest distance from the clock-stopped-low levels as pd_state_mv. Above 10%
+of vdd it prints no interlock figures, so the rows fail. It also prints the
+driver's vdd current averaged over that period with clk running, as
+pd_idd_na. That figure has no row of its own, because the power-down rows
+belong to the channel.
+
+.. list-table:: Clock driver, ``signoff sim signoff/dial.toml clkdrv``
+   :header-rows: 1
+
+   * - Corner
+     - pd_idd_na, first netlist
+     - pd_idd_na, NAND gate only
+     - pd_idd_na, now
+     - td, first netlist (ns)
+     - td, now (ns)
+     - idd_ua clocked, first / now
+   * - tt
+     - 16.1
+     - 14.5
+     - 2.45
+     - 4.74 to 6.19
+     - 4.87 to 6.03
+     - 3.26 / 3.20
+   * - ss_cold
+     - 2.56
+     - 0.77
+     - 1.13
+     - 7.08 to 9.37
+     - 7.43 to 9.41
+     - 2.86 / 2.97
+   * - ss_hot
+     - 67.7
+     - 67.3
+     - 4.08
+     - 6.57 to 8.63
+     - 6.74 to 8.56
+     - 3.15 / 3.15
+   * - ff_cold
+     - 53.5
+     - 52.4
+     - 2.56
+     - 3.38 to 4.22
+     - 3.34 to 4.15
+     - 3.78 / 3.46
+   * - ff_hot
+     - 3552
+     - 3623
+     - 27.7
+     - 3.59 to 4.51
+     - 3.45 to 4.22
+     - 8.12 / 5.98
+
+On the first netlist the state check fails, so its interlock figures come from
+the earlier form of the bench. reset_steering_overlap, precharge_overlap and
+tail_open read 0 ns at every corner before and after, and with 10 samples at
+every corner after. With mismatch td spans 3.24 ns (ff_cold, sample 2) to
+9.85 ns (ss_cold, sample 9), against 3.28 to 9.98 ns before. pd_idd_na spans
+26.6 to 30.1 nA over the samples at ff_hot. The current at tt is above the
+0.15 nA of a static state because the window opens 300 ns after pd, while the
+current is still falling (1.27 nA in a window 1.4 us after pd, in an earlier
+form of the bench). The clocked driver draws less at ff_hot (5.98 against
+8.12 uA) because its off PMOS leak less.
+
+``signoff sim sweeps/crossings.toml clkdrv feedback --samples 2`` at the 14
+crossings met every row. td spans 3.99 ns (ff_hot_1v62) to 8.72 ns
+(fs_cold_highrc) and 3.83 to 8.95 ns with the samples, fs_hot_highrc reads
+8.11 ns, and pd_idd_na is at most 27.8 nA (ff_hot_highrc).
+
+``make runts`` was run by hand as ``signoff sim sweeps/runts.toml runts --corner
+ss_hot_lowrc,ss_cold,ff_cold --samples 2 -j 2`` on the changed driver. It found
+a reset and its own steering switch conducting together in 0 of 1080 cases,
+and no precharge overlap, in 46 min of wall time and 88 CPU-minutes. The
+steering delay after the normal fall spanned 3.36 to 8.30 ns over the sweep.
+
+Each clkdrv run costs more CPU time, because the driver has 83 more equations
+and the power-down part adds 11% more iterations. The run now ends at 8.15 us
+instead of 8.6 us, and the two 2 us stops were shortened to about 300 ns each,
+which is still several flushes of the chain. In one batch on this machine with
+two runs in parallel, the earlier bench on the earlier driver took 11.3 to
+12.4 s a run (mean 11.8 s) and the present one 15.0 to 17.1 s (mean 15.6 s).
+In another batch an earlier form of the bench, ending at 8.6 us, took 13.8 s
+against 11.0 s. CI runs the bench 35 times, so it adds about 2 CPU-minutes. A time step of 1 ns would have halved the cost but moved td
+by up to 0.47 ns (fall at ss_cold), so the step stays at 0.5 ns.
+
+Range decoder
+~~~~~~~~~~~~~
+
+In either range PMOS of 4 um in all at l 0.15 um sat off with vdd across them,
+in the input buffer, the break delay and either the NAND or the two gate
+drivers. Every PMOS of the decoder is now at l 0.3 um at its old
+width. The feedback bench prints the block's static vdd current in each range
+from its operating points as decoder_idd_na. The decoder holds no node
+floating in either range, so an operating point gives the static current.
+
+.. list-table:: Range decoder, ``signoff sim signoff/dial.toml feedback``
+   :header-rows: 1
+
+   * - Corner
+     - decoder_idd_na before, low / high range
+     - decoder_idd_na now, low / high range
+     - make-before-break overlap before / now (ns)
+   * - tt
+     - 1.30 / 1.31
+     - 0.030 / 0.030
+     - 36.5 / 32.5
+   * - ss_cold
+     - 0.034 / 0.034
+     - 0.026 / 0.026
+     - 46.3 / 44.8
+   * - ss_hot
+     - 9.22 / 9.41
+     - 0.074 / 0.074
+     - 45.1 / 46.6
+   * - ff_cold
+     - 4.05 / 4.06
+     - 0.037 / 0.037
+     - 25.9 / 22.0
+   * - ff_hot
+     - 427 / 432
+     - 0.195 / 0.184
+     - 29.4 / 24.8
+
+rf_high and rf_low are unchanged, range_change_open reads 0 ns and the open
+branch's leakage moved by under 1% at every corner. At the crossings decoder_idd_na is at most 0.32 nA
+(sf_hot_1v98).
+
+Attempts that failed
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result and cause
+     - Fix
+   * - chain and taps at l 0.25 um, delay resistors unchanged
+     - td 10.69 ns at ss_cold against 10 ns. Each stage grew by 16% at ss_cold
+       and 12% at ff_cold with the heavier gates on the chain nodes.
+     - delay resistors from 20 to 16.3 um
+   * - steering pull-ups widened from 2 to 3 um to shorten the
+       reset-to-steering delay
+     - td at ss_cold fell by only 0.05 ns, while the interlock's loads changed
+     - left at 2 um
+   * - tail_open over every power-down edge
+     - 1.42 ns at ff_cold, from the pd edge within a runt (above)
+     - that edge left out as the clk runts are
+   * - lvt tail sensor at l 0.5 um, as a single device
+     - still 146 nA at ff_hot, so it was not tried in the driver
+     - the delayed cut
