@@ -35,7 +35,7 @@ crossings: $(GDS)
 # at the crossing where a runt's end met its start on the next tap and at
 # the longest and shortest phase delays
 runts: $(GDS)
-	signoff sim sweeps/runts.toml runts --corner ss_hot_lowrc,ss_cold,ff_cold --samples 2 --out build/runts
+	signoff sim sweeps/runts.toml runts --corner ss_hot_lowrc,ss_cold,ff_cold --samples 2 -j 2 --out build/runts
 
 # power-down cases: a pd pulse during an overload and with the clock stopped
 # at either level, and 3 uA on the high range in power-down
