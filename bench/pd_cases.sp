@@ -14,7 +14,7 @@ rpd pds pd 10k
 isen vref iin pwl(0 90n 20u 90n 20.01u {i_over} {t_over} {i_over} {t_over + 10n} 90n)
 
 .control
-save v(out) v(iin) v(vref) v(xdut.xfb.fh) v(xdut.xfb.fl) v(xdut.xota.xin.csa) v(xdut.xota.xin.csb)
+save v(clk) v(out) v(iin) v(vref) v(xdut.xfb.fh) v(xdut.xfb.fl) v(xdut.xota.xin.csa) v(xdut.xota.xin.csb)
 
 * a pd pulse during an overload, clock running
 alterparam i_over = 3u
@@ -41,10 +41,13 @@ foreach level 0 1
   meas tran before avg v(out) from=15u to=20u
   meas tran after avg v(out) from=135u to=140u
   let return_mv = 1e3*abs(after - before)
+  meas tran clk_level avg v(clk) from=15u to=20u
   if $level = 0
+    echo "stopped_low_clk_v = $&clk_level"
     echo "stopped_low_out_v = $&before"
     echo "stopped_low_return_mv = $&return_mv"
   else
+    echo "stopped_high_clk_v = $&clk_level"
     echo "stopped_high_out_v = $&before"
     echo "stopped_high_return_mv = $&return_mv"
   end
