@@ -1229,6 +1229,101 @@ or an instance with the wrong node count, which ngspice rejects when a bench
 runs. The first cut also let m= pass on a kit device, although copies made with
 m= share one mismatch draw there too, so the rule again covers every instance.
 
+Power-down
+----------
+
+pd high turns the channel off. dial_bias buffers pd (pd_buf and pd_buf_n, l
+0.5 um, because they stay powered), takes ibias to vss, holds the mirror gate
+at vss and pulls pbias to vdd. dial_stage2, split out of dial_ota, holds vota
+at vref and dp at vss. dial_clamp closes its switch through a NAND of its
+sense and pd_n, dial_filter pulls out to vss, and the clock driver reads
+power-down as a clock stopped low (see Logic in power-down).
+
+Leakage of the lvt current sources
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With pbias at vdd an lvt PMOS is not off. A unit of w 20 um and l 1 um with
+the supply across it leaks 55 nA at ff_hot (0.089 nA at tt), and a follower
+source unit of w 80 um and l 4 um leaks 31 nA (single devices through
+``signoff sim`` at each corner). The first power-down netlist gave 4.44 uA at
+ff_hot on the ``powerdown`` bench, and with the logic's PMOS at l 0.25 um
+still 1.60 uA. The second stage's load (eight units) would have sent 440 nA
+through the vota switch into vref and the follower's source (eight units)
+250 nA through the out pull-down. Each now feeds its node through a switch
+on the drain side that opens in power-down: a transmission gate between the
+load and vota (vota lies between 0.085 and 0.5 V, so the NMOS carries it)
+and a PMOS between the follower's source and out. On the drain side neither
+costs headroom that a row sees. The tail (through the steered pair a into
+dp and dn) and the replica's sources (through the replica to vss) still leak
+about 350 and 90 nA at ff_hot, which fits the 1 uA row, so the drawn input
+stage was left as it is.
+
+The follower's switch was first a transmission gate. Its NMOS, with its gate
+on pd_buf_n and so on vdd, took psrr_high at tt from 45.3 dB (PMOS alone) to
+42.7 dB (``psrr``, tt). The switch is a PMOS alone (w 40 um, l 0.25 um),
+which conducts because out sits near 1 V.
+
+Power-down cases
+~~~~~~~~~~~~~~~~
+
+``make pd-cases`` (sweeps/powerdown.toml, bench/pd_cases.sp) runs three
+cases on the high range at the five corners. A pd pulse of 20 us in the
+middle of a 100 us overload of 3 uA, with the clock running: the output
+returns to its level before the overload. A pd pulse of 20 us with the clock
+stopped low and then high, at 30% of full scale: the output returns to its
+level before the pulse. And 3 uA on the high range in power-down, clock
+running: the peaks of inn, of the branch nodes fh and fl and of each pair's
+gate-to-well voltage. The figures below come from that sweep through
+``signoff sim`` at the five corners on the netlists of commit 2870e18 (the
+clock levels, printed since, were read at tt on commit b4a433e: 0 V and
+1.8 V). Every node stayed between the rails, every junction reverse-biased or
+below 0.4 V, and the channel returned to normal operation in every case.
+
+.. list-table:: Power-down cases, high range
+   :header-rows: 1
+
+   * - Corner
+     - Return after overload (mV)
+     - Return, clock stopped low and high (mV)
+     - inn, 3 uA in power-down (V)
+     - fl and fh (V)
+     - Gate to well, pair a and pair b (V)
+   * - tt
+     - 0.12
+     - 0.019 and 0.019
+     - 0.780
+     - 0.780 and 0.450
+     - -0.066 and 0.330
+   * - ss_cold
+     - 0.036
+     - 0.080 and 0.080
+     - 0.836
+     - 0.836 and 0.451
+     - -0.104 and 0.386
+   * - ss_hot
+     - 0.14
+     - 0.062 and 0.062
+     - 0.719
+     - 0.719 and 0.451
+     - 0.001 and 0.269
+   * - ff_cold
+     - 0.083
+     - 0.002 and 0.002
+     - 0.785
+     - 0.785 and 0.450
+     - -0.116 and 0.335
+   * - ff_hot
+     - 0.066
+     - 0.001 and 0.001
+     - 0.668
+     - 0.668 and 0.450
+     - -0.161 and 0.218
+
+With 3 uA in power-down the clamp holds inn 0.22 to 0.39 V above vref. The
+open low-range branch fl follows inn, because no current flows in rf_low,
+and fh sits at vota, held at vref. The clamp closed in power-down is what
+keeps inn there: without it, the plan estimated 2.2 V on inn.
+
 Logic in power-down
 -------------------
 
