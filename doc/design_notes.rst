@@ -1276,8 +1276,9 @@ running: the peaks of inn, of the branch nodes fh and fl and of each pair's
 gate-to-well voltage. The figures below come from that sweep through
 ``signoff sim`` at the five corners on the netlists of commit 2870e18 (the
 clock levels, printed since, were read at tt on commit b4a433e: 0 V and
-1.8 V). Every node stayed between the rails, every junction reverse-biased or
-below 0.4 V, and the channel returned to normal operation in every case.
+1.8 V). Every node stayed between the rails, no pair gate came more than
+0.39 V from its well, and the channel returned to normal operation in every
+case.
 
 .. list-table:: Power-down cases, high range
    :header-rows: 1
