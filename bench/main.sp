@@ -6,22 +6,23 @@ xdut vdd 0 iin vref ibias clk rng out dial
 vdd vdd 0 pwl(0 0 5u {vdd})
 vclk clks 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clks clk 200
-vrng rngs 0 pwl(0 {vdd} 203u {vdd} 203.005u 0)
+vrng rngs 0 pwl(0 {vdd} 269u {vdd} 269.005u 0)
 rrng rngs rng 10k
 
-* each plateau settles 5.3 time constants before its two-period average
-isen vref iin pwl(0 0 71u 0 71.01u 90n 137u 90n 137.01u 300n 204u 300n 204.01u 900n
-+ 213u 900n 213.01u 3u 222u 3u 222.01u 0)
+* each level is read after 5.3 time constants of its range at the slowest rc
+* corner, counted from the end of the supply ramp for the first
+isen vref iin pwl(0 0 93u 0 93.01u 90n 181u 90n 181.01u 300n 270u 300n 270.01u 900n
++ 281u 900n 281.01u 3u 292u 3u 292.01u 0)
 
 .control
 save v(out)
-tran 2n 231u
-meas tran high_zero avg v(out) from=69u to=71u
-meas tran high_30 avg v(out) from=135u to=137u
-meas tran high_100 avg v(out) from=201u to=203u
-meas tran low_30 avg v(out) from=211u to=213u
-meas tran low_100 avg v(out) from=220u to=222u
-meas tran low_zero avg v(out) from=229u to=231u
+tran 2n 303u
+meas tran high_zero avg v(out) from=91u to=93u
+meas tran high_30 avg v(out) from=179u to=181u
+meas tran high_100 avg v(out) from=267u to=269u
+meas tran low_30 avg v(out) from=279u to=281u
+meas tran low_100 avg v(out) from=290u to=292u
+meas tran low_zero avg v(out) from=301u to=303u
 
 let error_high_30 = 100*((high_zero - high_30)/(90e-9*1e6) - 1)
 let error_high_100 = 100*((high_zero - high_100)/(300e-9*1e6) - 1)
@@ -35,6 +36,10 @@ echo "error_low_30_pct = $&error_low_30"
 echo "error_low_100_pct = $&error_low_100"
 echo "gain_high_mohm = $&gain_high_mohm"
 echo "gain_low_kohm = $&gain_low_kohm"
+echo "out_zero_high_v = $&high_zero"
+echo "out_full_high_v = $&high_100"
+echo "out_zero_low_v = $&low_zero"
+echo "out_full_low_v = $&low_100"
 let worst = abs(error_high_30)
 if abs(error_high_100) gt worst
   let worst = abs(error_high_100)
