@@ -16,7 +16,7 @@ isen vref iin pwl(0 0 93u 0 93.01u 90n 181u 90n 181.01u 300n 270u 300n 270.01u 9
 
 .control
 save v(out)
-tran 2n 303u
+tran 20n 303u
 meas tran high_zero avg v(out) from=91u to=93u
 meas tran high_30 avg v(out) from=179u to=181u
 meas tran high_100 avg v(out) from=267u to=269u
