@@ -10,29 +10,32 @@ vclk clks 0 {phase*vdd}
 isen vref iin dc {iin_dc}
 
 .control
+* a reset reloads the whole netlist, so only the phase change takes one (the
+* clock level and the nodeset follow the phase), and the levels within a phase
+* move the sources with alter. the plain newton start fails at nearly every
+* level here, so noopiter goes straight to gmin stepping
+option noopiter
 foreach phase 0 1
-  alterparam phase = $phase
+  if $phase gt 0
+    alterparam phase = $phase
+    reset
+    option noopiter
+  end
 
-  alterparam range_high = 1
-  alterparam iin_dc = 0
-  reset
   op
   let level = v(out)
   set high_zero = $&level
-  alterparam iin_dc = 90e-9
-  reset
+  alter isen dc = 90e-9
   op
   let level = v(out)
   set high_step = $&level
 
-  alterparam range_high = 0
-  alterparam iin_dc = 0
-  reset
+  alter vrng dc = 0
+  alter isen dc = 0
   op
   let level = v(out)
   set low_zero = $&level
-  alterparam iin_dc = 900e-9
-  reset
+  alter isen dc = 900e-9
   op
   let level = v(out)
   set low_step = $&level
