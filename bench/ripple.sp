@@ -12,7 +12,7 @@ isen vref iin pwl(0 0 10u 0 10.01u 3u)
 
 .control
 save v(out)
-tran 1n 24u
+tran 10n 24u
 meas tran ripple_zero pp v(out) from=8u to=10u
 meas tran ripple_full pp v(out) from=22u to=24u
 let zero_mv = ripple_zero*1e3
