@@ -12,7 +12,7 @@ isen vref iin dc 0
 
 .control
 save v(xdut.xota.xin.csa) v(xdut.xota.xin.csb)
-tran 0.2n 6u
+tran 0.5n 6u
 meas tran operating find v(xdut.xota.xin.csa) at=0.4u
 let csa = v(xdut.xota.xin.csa)
 let csb = v(xdut.xota.xin.csb)
