@@ -310,6 +310,28 @@ cases below did not hold.
        clean clone of commit 39b7570 with an empty HOME. The ``.ci/run``
        checks were tried with magic missing, with an ngspice that reports
        44.2 and with PDK_ROOT unset, and stopped each time with its message.
+   * - S2
+     - overload_recovery ran at ss_hot and ff_hot with the clock stopped, on
+       the reason that the hot corners are the slowest. With the clock
+       running a copy of the bench gave 89.1 us at ss_cold and 91.6 us at the
+       crossing fs_cold_highrc against 100 us, and 79.3 us at ss_hot.
+     - medium
+     - The ``overload`` bench runs with the 1 MHz clock, and the row also
+       runs at ss_cold, where rf and cf are highest and the recovery slowest.
+       The datasheet quotes the worst figure.
+     - ``overload`` row overload_recovery at ss_cold, ss_hot and ff_hot, and
+       at fs_cold_highrc in the crossings. In the ``.ci/run`` on a clean clone of commit 0ab8cab: 89.2 us at ss_cold, 79.7 us at ss_hot, 49.1 us at ff_hot.
+   * - S3
+     - ``main`` at ff_hot_highrc read the low range's zero level 7 us after
+       the 3 uA step, 4.3 of its 1.6 us time constants, and gave 18.7% where
+       the settled reading is 20.6%.
+     - medium
+     - Every level of ``main`` is read after 5.3 time constants of its range
+       at the slowest rc corner that the crossings reach, the first counted
+       from the end of the supply ramp. The bench also prints the output
+       levels.
+     - ``main`` rows main_typical and main_corners, and ``main`` at
+       ff_hot_highrc and ss_cold_1v98 in the crossings. In the ``.ci/run`` on a clean clone of commit 0ab8cab: 0.86% at tt and 16.2% at ss_hot. The crossings' figures are in the design notes.
    * - S4
      - The clamp's netlist comment, the design notes and rows R1 and C2 put
        every clamp device in the vref p-well, but only the switch and the
@@ -357,3 +379,58 @@ cases below did not hold.
        earlier run that gave it. The coupling was read again from the present
        extraction.
      - Reading.
+   * - S7
+     - bench/loop.sp said that it repeats the channel's wiring but left out
+       the wire loads of ip/dial.spice (pbias, the six phases, iin), and
+       measured the loop gain at 1 kHz without printing it.
+     - low
+     - The loop bench carries every wire load of ip/dial.spice, the power-down
+       nets included, and prints loop_gain_1khz_db.
+     - ``loop`` at tt: ``signoff sim`` at tt after the change gave a loop gain at 1 kHz of 55.7 to 58.0 dB and margins of 114.5 and 109.3 degrees. In the ``.ci/run`` on a clean clone of commit 0ab8cab the margin rows read 108.6 and 102.3 degrees at ff_hot (108.7 and 102.4 in the 75bbec3 run).
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+Power-down, the trim and the drawing of every leaf were reviewed against the
+signed-off circuit with operating points and transients of copies that
+carried the planned switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - Power-down with an input current and vota switched to vref: the
+       tail's lvt leakage at a source-gate voltage of zero (0.53 nA at tt,
+       355 nA at ff_hot) all reaches dp, which has no mirror current, so dp
+       rose to 0.60 to 0.67 V and the second stage drew 191 to 508 uA from
+       vref through the vota switch.
+     - high
+     - dial_stage2 holds dp at vss through a 1/0.15 um NMOS beside the vota
+       switch. Its load also gets a gate on the drain side, open in
+       power-down, because its lvt units leak 55 nA each at ff_hot, which
+       would flow through the vota switch into vref.
+     - pd_vref_current at every corner, both ranges, 30% of full scale:
+       2.3 nA at most (ff_hot) in the ``.ci/run`` on a clean clone of commit 0ab8cab.
+   * - P2
+     - pd_supply_current as planned: the fixture fed ibias from vdd, so a
+       bias source that stays on read 10.2 uA at tt. On the channel's own pin
+       the logic that stays powered (clock driver and range decoder) leaked
+       3.5 and 0.4 uA at ff_hot, because a pfet_01v8 of l 0.15 um leaks about
+       0.1 uA a um there.
+     - high
+     - The power-down benches feed the bias from a supply of their own and
+       print the ibias pin's current. The PMOS of the clock driver and the range decoder that are off in power-down are at l 0.25 to 0.3 um, or pull up through a series device that a delayed signal (cut) opens. The lvt loads of the second stage and the follower feed their nodes through switches on the drain side that open in power-down.
+     - pd_supply_current at tt, pd_supply_current_corners at every corner:
+       1.0 nA at tt and 482 nA at ff_hot in the ``.ci/run`` on a clean clone of commit 0ab8cab.
+   * - P4
+     - Run time: 152 CPU-minutes on an idle machine and 207 to 225 under
+       load before power-down, the trim and the other layouts, against 200.
+     - medium
+     - ripple steps at 10 ns, main at 20 ns and handover at 0.5 ns, each checked against its finer step at tt and its worst corner. ratio reloads the netlist only at a change of phase. The power-down rows add about 7 CPU-minutes.
+     - The CPU minutes of each ``.ci/run`` in the design notes: the ``.ci/run`` on a clean clone of commit 0ab8cab: 17.7 min of wall time and 100.6 CPU-minutes on 8 cores.
