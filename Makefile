@@ -5,7 +5,7 @@ CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 GDS = build/gds/dial_inpair.gds
 
 main: $(GDS)
-	@echo "make main: the main bench (bench/main.sp) at tt on one core, silent for about 5 minutes"
+	@echo "make main: the main bench (bench/main.sp) at tt on one core, silent for about 2 to 3 minutes"
 	@signoff sim signoff/dial.toml main --corner tt --out build/main > build/main.log 2>&1 || \
 		{ cat build/main.log; echo "make main: signoff sim failed, log in build/main.log"; exit 1; }
 	@python3 tools/figures.py --need gain_error_pct build/main/spec/main/tt/run.log

@@ -90,7 +90,7 @@ first if `build/gds/dial_inpair.gds` is missing or older than its script.
 
 | Command | What it does |
 |---|---|
-| `make main` | runs the main bench at the typical corner and prints its figures with their units and the rows' verdicts (about 5 minutes on one core, said before it starts), the whole output in `build/main.log` |
+| `make main` | runs the main bench at the typical corner and prints its figures with their units and the rows' verdicts (about 2 to 3 minutes on one core, said before it starts), the whole output in `build/main.log` |
 | `make test` | runs the project's tests (the model, the netlist rule check, the plot and table scripts, with their cases) |
 | `make layout` | draws dial_inpair in Magic into `build/gds/`, with Magic's output in `build/layout.log` |
 | `make signoff` | runs the whole sign-off of `signoff/dial.toml` |
