@@ -779,14 +779,17 @@ does not remove.
 Crossings
 ---------
 
-``make crossings`` runs the short benches of every block (headroom, clkdrv,
-feedback, handover, ratio, bandwidth, loop, noise, psrr, ripple and overload)
+``make crossings`` runs the main bench and the short benches of every block
+(headroom, clkdrv, feedback, handover, ratio, bandwidth, loop, noise, psrr,
+ripple and overload)
 once at 14 crossings that the five sign-off corners do not reach, with two
 mismatch samples for the rows that have samples. The corners are in
 sweeps/crossings.toml, which CI does not run: ff at 105 C and 1.62 V, ss at 0 C
 and 1.98 V, ss with low passives and ff with high passives at both
 temperatures, sf and fs at 105 C at both supplies, and sf and fs with high
-passives at 0 and 105 C (1.62 V). The main bench is not run there.
+passives at 0 and 105 C (1.62 V). The main bench was added after its settling
+repair (see Settling of the main bench), and the runs below were made without
+it.
 
 The first run, after the repairs above with dial_inpair extracted (19.6 min of
 wall time and 150 CPU-minutes on 8 cores), missed two rows: pair_vsg at 0.904 V
@@ -1203,3 +1206,88 @@ and include rules went with their cases. It no longer flags other dot cards
 or an instance with the wrong node count, which ngspice rejects when a bench
 runs. The first cut also let m= pass on a kit device, although copies made with
 m= share one mismatch draw there too, so the rule again covers every instance.
+
+Settling of the main bench
+--------------------------
+
+At ff with high passives and 105 C the ``main`` bench read gain_error_pct of
+18.72% (``signoff sim sweeps/crossings.toml main --corner ff_hot_highrc``),
+with low_zero 4.8 mV below high_zero. Its plateaus had been sized for 5.3 time
+constants at tt, but rf and cf are about a third larger at the high-passive
+corners at 105 C. A copy of the bench at ff_hot_highrc with plateaus of 150 us
+on the high range and 30 us on the low range, at 10 ns steps, gave time
+constants of 16.0 us (high) and 1.39 us (low) from the tails of its steps. The
+bench had read the high-range levels 64 us (4.0 time constants) after their
+steps and the low-range levels 7 us after theirs, so each level kept part of
+its last step. high_30 kept 2.0 mV of its 108 mV step, and low_zero 3.6 mV of
+the 359 mV step from 3 uA to zero.
+
+Referring each step to the level read just before it would still leave the
+unsettled part of each step in its reading, so it needs the same settling and
+is not cheaper. Each level is now read after at least 5.3 time constants at that
+corner instead. The high-range levels are read 86 us after their step (the
+first one 86 us after the end of the supply ramp), and the low-range levels
+9 us after theirs, as two-period averages. The run grew from 231 to 303 us.
+
+.. list-table:: gain_error_pct of ``main`` (``signoff sim`` at the corner)
+   :header-rows: 1
+
+   * - Corner
+     - Before (231 us, 2 ns)
+     - After (303 us, 20 ns)
+   * - tt
+     - 2.008%
+     - 1.289%
+   * - ss_cold
+     - not run
+     - 9.170%
+   * - ss_hot
+     - 14.613%
+     - 15.623%
+   * - ff_cold
+     - 15.612%
+     - 15.478%
+   * - ff_hot
+     - not run
+     - 10.392%
+   * - ff_hot_highrc (crossings)
+     - 18.721%
+     - 19.464%
+   * - ss_cold_1v98 (crossings)
+     - 8.373%
+     - 9.182%
+
+The worst corner of main_corners moved from ff_cold to ss_hot, where the old
+bench had read a full point low. At ss_cold_1v98 error_high_30_pct went from
+5.81% to 8.53%. At ff_hot_highrc the long copy gave settled errors of 19.70%
+(high range, 30%), 19.57% (high, 100%), 19.75% (low, 30%) and 19.64% (low,
+100%), where the bench reads 19.46%, 19.28%, 19.02% and 19.16%. The 0.5% that
+5.3 time constants leave of each step is the rest. The step to zero is 3.3
+times the 30% step of the low range, so it takes most from error_low_30_pct.
+
+The bench also prints the output levels and the transimpedance of each range.
+
+.. list-table:: Output levels at tt (``signoff sim signoff/dial.toml main --corner tt``)
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - tt
+   * - out_zero_high_v
+     - out with no input, high range
+     - 0.9685 V
+   * - out_full_high_v
+     - out at 300 nA, high range
+     - 0.6723 V
+   * - out_zero_low_v
+     - out with no input, low range
+     - 0.9686 V
+   * - out_full_low_v
+     - out at 3 uA, low range
+     - 0.6720 V
+   * - gain_high_mohm
+     - transimpedance of the high range, zero to full scale
+     - 0.9875 Mohm
+   * - gain_low_kohm
+     - transimpedance of the low range, zero to full scale
+     - 98.86 kohm
