@@ -1291,3 +1291,65 @@ The bench also prints the output levels and the transimpedance of each range.
    * - gain_low_kohm
      - transimpedance of the low range, zero to full scale
      - 98.86 kohm
+
+Overload recovery with the clock running
+----------------------------------------
+
+The ``overload`` bench held clk low, so one pair stayed steered and no handover
+took part in the recovery, and the row overload_recovery ran only at ss_hot and
+ff_hot, on the view that the hot corners recover slowest. A clocked copy gave
+91.6 us at fs_cold_highrc and 89.1 us at ss_cold against 100 us, where 79.3 us
+at ss_hot had been quoted. The clock itself adds little (ss_hot 79.28 us with
+the clock stopped and 79.70 us with it running, ff_hot 48.90 and 49.15 us).
+rf and cf are as large at ss_cold as at ss_hot, the clamp holds inn higher
+when cold (clamp_hold_v of 0.379 V at ss_cold, 0.262 V at ss_hot), and among
+the corners with high passives the recovery is longest where the clamp holds
+inn highest.
+
+The bench now drives clk with the 1 MHz clock through 200 ohm, as ``ripple``
+does, and the row runs at ss_cold, ss_hot and ff_hot. The run was cut from
+330 us to 230 us, with the final level averaged from 220 to 230 us, at 20 ns
+steps. A clocked copy of 330 us at 10 ns at ss_cold and fs_cold_highrc wrote out
+its output, and the recovery was computed again from that waveform for runs
+ending earlier. It moved by at most 0.002 us for an end at 230 us, by 0.011 us
+at 200 us and by 0.5 to 0.9 us at 180 us. The peaks of inn and of the gate-well
+voltage fall at 29 to 30 us, inside the overload. The committed bench then gave
+89.135 us and 91.567 us at the two corners, against 89.146 us and 91.573 us
+from the 330 us copy. A run costs 106 CPU-seconds.
+
+.. list-table:: Overload recovery with the clock running (``signoff sim``, 230 us at 20 ns)
+   :header-rows: 1
+
+   * - Corner
+     - clamp_hold_v
+     - inn_peak_v
+     - recovery_us
+   * - tt
+     - 0.323 V
+     - 0.788 V
+     - 69.62 us
+   * - ss_cold
+     - 0.379 V
+     - 0.847 V
+     - 89.14 us
+   * - ss_hot
+     - 0.262 V
+     - 0.722 V
+     - 79.70 us
+   * - ff_cold
+     - 0.327 V
+     - 0.796 V
+     - 54.61 us
+   * - ff_hot
+     - 0.209 V
+     - 0.671 V
+     - 49.15 us
+   * - fs_cold_highrc (crossings)
+     - 0.390 V
+     - 0.857 V
+     - 91.57 us
+
+tt, ss_hot, ff_cold and ff_hot were run with ``signoff sim signoff/dial.toml
+overload``, and ss_cold and fs_cold_highrc with ``signoff sim
+sweeps/crossings.toml overload``. The worst is 91.6 us at fs_cold_highrc,
+8.4 us inside the limit.
