@@ -114,6 +114,208 @@ remedy, should the stretch figure need it.
 Run time
 --------
 
+A transient's TSTEP also caps its step, because ngspice takes the smaller of
+TSTEP and a fiftieth of the run as TMAX. The ripple, main and handover benches
+therefore took a point every 1, 2 and 0.2 ns whether the circuit moved or not.
+The source edges are breakpoints and the simulator's own error control shortens
+the step at every handover, so each transient bench was tried at coarser steps
+and took the coarsest one that kept its figures within the bench's own
+resolution (ripple 3%, gain error 0.1 points, delays 0.1 ns, counts equal). The
+ratio bench spent most of its time reloading the netlist. Its ``reset`` before
+each of the eight operating points reloads the whole netlist with the kit's
+models (about 0.3 s each time), and the plain Newton start then failed at seven
+of the eight levels before gmin stepping converged. It now reloads once, at the
+change of phase, moves the current and range sources with ``alter``, and starts
+each operating point with gmin stepping (``option noopiter``).
+
+.. list-table:: CPU time of the benches of ``signoff run signoff/dial.toml``
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Step or change
+     - CPU s a run, before
+     - CPU s a run, after
+     - CPU-min, before
+     - CPU-min, after
+   * - ripple
+     - 100
+     - 1 ns to 10 ns
+     - 47.1
+     - 13.7
+     - 78.4
+     - 22.8
+   * - main
+     - 5
+     - 2 ns to 20 ns, 231 us to 303 us
+     - 242.8
+     - 136.1
+     - 20.2
+     - 11.3
+   * - handover
+     - 25
+     - 0.2 ns to 0.5 ns
+     - 41.7
+     - 21.0
+     - 17.4
+     - 8.7
+   * - ratio
+     - 150
+     - one reload a phase
+     - 4.05
+     - 2.15
+     - 10.1
+     - 5.4
+   * - clkdrv
+     - 35
+     - none (0.5 ns)
+     - 12.2
+     - 12.2
+     - 7.1
+     - 7.1
+   * - overload
+     - 2, then 3
+     - clock running, 330 us at 10 ns to 230 us at 20 ns
+     - 40.4
+     - 106.0
+     - 1.3
+     - 5.3
+   * - model
+     - 5
+     -
+     - 7.4
+     - 7.4
+     - 0.6
+     - 0.6
+   * - loop, psrr, headroom, bandwidth, noise, feedback, clamp
+     - 5 each
+     -
+     - 0.6 to 5.6
+     - 0.6 to 5.6
+     - 1.6
+     - 1.6
+   * - supply
+     - 1
+     -
+     - 20.0
+     - 20.0
+     - 0.3
+     - 0.3
+   * - total
+     - 431, then 432
+     -
+     -
+     -
+     - 137.1
+     - 63.2
+
+The runs are those of the rows: 20 samples at each of the five corners for
+ripple, 30 for ratio, the five corners and 10 samples at two of them for
+handover, the five corners and 10 samples at three of them for clkdrv. A CPU
+time is the user and system time of ``signoff sim signoff/dial.toml BENCH
+--corner ... -j 2`` (ngspice and signoff together) divided by its runs, on this
+8-core machine while other work shared it. "Before" is the deck of commit
+9833276, timed at tt and ff_cold with their samples (ripple, handover), at tt,
+ss_hot and ff_cold (main), at the five corners (ratio) and at ss_hot and ff_hot
+(overload). "After" is the deck as committed, timed at the five corners, with
+the samples of ripple and ratio at every corner and those of handover and clkdrv
+at tt and ff_cold (and ss_cold for clkdrv). The benches that did not change were
+timed once at their corners. The idle
+clean-clone run quoted in DIAL architecture (section Run time) gave 82
+CPU-minutes for ripple, 25 for main, 22 for handover, 10 for ratio and 7 for
+clkdrv, near the figures before in the table.
+
+clkdrv keeps its 0.5 ns step. At 1 ns the reset-to-steering delay at ss_cold
+moved from 9.358 to 9.537 ns and sample 7 at ss_cold read 10.08 ns against the
+10 ns of phase_delay_mismatch, and at 2 ns the same delay read 8.776 ns. The
+handover bench at 1 ns read every source dip lower, by up to 5.1% (ff_cold,
+sample 9), so it takes 0.5 ns.
+
+.. list-table:: Figures of the changed benches before and after
+   :header-rows: 1
+
+   * - Bench, figure
+     - Corner
+     - Before
+     - After
+   * - ripple, ripple_low_mvpp, worst of 20 samples
+     - tt
+     - 1.179 mV pp (sample 14)
+     - 1.172 mV pp (sample 14)
+   * - ripple, ripple_low_mvpp, worst of 20 samples
+     - ff_cold
+     - 1.561 mV pp (sample 14)
+     - 1.574 mV pp (sample 14)
+   * - main, gain_error_pct, new plateaus at 2 ns and 20 ns
+     - tt
+     - 1.301%
+     - 1.289%
+   * - main, gain_error_pct, new plateaus at 2 ns and 20 ns
+     - ss_hot
+     - 15.620%
+     - 15.623%
+   * - main, gain_error_pct, new plateaus at 2 ns and 20 ns
+     - ff_cold
+     - 15.478%
+     - 15.478%
+   * - handover, source_dip_mv and dead_ns
+     - tt
+     - 50.25 mV, 0 ns
+     - 50.31 mV, 0 ns
+   * - handover, source_dip_mv and dead_ns, worst of 10 samples
+     - ff_cold
+     - 57.07 mV (sample 3), 0 ns
+     - 56.39 mV (sample 2), 0 ns
+   * - ratio, ratio, worst of 30 samples
+     - tt
+     - 9.9743 (sample 28)
+     - 9.9743 (sample 28)
+   * - ratio, ratio, worst of 30 samples
+     - ff_cold
+     - 9.97298 (sample 28)
+     - 9.97298 (sample 28)
+   * - overload, recovery_us, clock running, 330 us at 10 ns and 230 us at 20 ns
+     - ss_cold
+     - 89.146 us
+     - 89.135 us
+   * - overload, recovery_us, clock running, 330 us at 10 ns and 230 us at 20 ns
+     - fs_cold_highrc
+     - 91.573 us
+     - 91.567 us
+
+Every figure comes from ``signoff sim`` at the corner named, on signoff/dial.toml
+or, for fs_cold_highrc, sweeps/crossings.toml, with the deck before and after
+the change. The main rows compare the step alone, both on the plateaus of the
+settling repair (see Settling of the main bench, which also gives the figures
+before that repair). Every one of ratio's 300 values (30 samples, two phases)
+at each of the five corners was the same to the printed six digits. The
+handover's dead time stayed at zero in all 25 runs compared, and no source dip
+moved by more than 2.0%.
+
+The ripple of the smaller samples is resolved less well than its worst. Over the
+80 values at tt and ff_cold the largest move from 1 ns was 4.1% at 10 ns (tt,
+sample 13, 0.674 to 0.647 mV pp), and 3.7%, 3.3% and 3.5% at 2, 3 and 5 ns, so
+the move does not shrink with the step. The decks that ``signoff sim`` wrote
+for tt samples 6, 11, 13 and 17 were run again in ngspice at 0.5 ns, which put the 1 ns figures up to 2.5% off
+(sample 13 read 0.659 mV pp at 0.5 ns and 0.674 at 1 ns) and the 10 ns figures
+within 2.7%. The worst samples at tt and ff_cold, which set the row, moved by
+at most 1.0%. With 10 ns steps the worst ripple at the other corners was
+1.095 mV pp (ss_cold), 0.912 mV pp (ss_hot) and 1.240 mV pp (ff_hot, sample
+14).
+
+The table adds up to 63 CPU-minutes for the benches of signoff/dial.toml
+against 137 before. A whole ``signoff run signoff/dial.toml -j 2`` on commit
+925864e ran the 432 runs in 1840 s of wall time and 60.7 CPU-minutes and gave
+SIGNOFF PASS, with every figure as above. ``signoff run
+signoff/dial_inpair.toml -j 2`` took 3.2 CPU-minutes (SIGNOFF PASS), and
+``make test`` and ``make layout`` take seconds. A whole ``.ci/run`` should
+therefore take about 65 CPU-minutes, and about 85 once the planned 20
+CPU-minutes of power-down rows are added. No whole ``.ci/run`` has been made
+since the change.
+
+Earlier whole runs
+~~~~~~~~~~~~~~~~~~
+
 In the whole sign-off run on 8 cores the spec check took 759 s of wall time and
 the simulations added up to about 100 CPU-minutes. The main bench (231 us of
 simulated time) took 208 to 243 s at each corner, about 1.0 CPU-second for each
@@ -155,9 +357,8 @@ kit devices, ``.ci/run`` on a clean clone of commit 493d465 took 1766 s
 every figure of the datasheet's table the same as in the 75bbec3 run. Those
 changes left every netlist that CI simulates as it was, so the 18 CPU-minutes
 between the two runs are most likely the spread between repeated runs on this
-machine. The 200
-CPU-minutes that keep a 2-core machine inside CI's two hours are exceeded by 4
-to 13%.
+machine. The 200 CPU-minutes that keep a 2-core machine inside CI's two hours
+were exceeded by 4 to 13%, which led to the step changes above.
 
 Handover without precharge
 --------------------------
