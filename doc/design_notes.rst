@@ -123,6 +123,222 @@ it). The ``.ci/run`` on a clean clone of commit 75bbec3 gives 16.5 pA at tt.
 Run time
 --------
 
+A transient's TSTEP also caps its step, because ngspice takes the smaller of
+TSTEP and a fiftieth of the run as TMAX. The ripple, main and handover benches
+therefore took a point every 1, 2 and 0.2 ns whether the circuit moved or not.
+The source edges are breakpoints and the simulator's own error control shortens
+the step at every handover, so each transient bench was tried at coarser steps
+and took the coarsest one that kept its figures within the bench's own
+resolution (ripple 3%, gain error 0.1 points, delays 0.1 ns, counts equal). The
+ratio bench spent most of its time reloading the netlist. Its ``reset`` before
+each of the eight operating points reloads the whole netlist with the kit's
+models (about 0.3 s each time), and the plain Newton start then failed at seven
+of the eight levels before gmin stepping converged. It now reloads once, at the
+change of phase, moves the current and range sources with ``alter``, and starts
+each operating point with gmin stepping (``option noopiter``).
+
+.. list-table:: CPU time of the benches of ``signoff run signoff/dial.toml``
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Step or change
+     - CPU s a run, before
+     - CPU s a run, after
+     - CPU-min, before
+     - CPU-min, after
+   * - ripple
+     - 100
+     - 1 ns to 10 ns
+     - 47.1
+     - 13.7
+     - 78.4
+     - 22.8
+   * - main
+     - 5
+     - 2 ns to 20 ns, 231 us to 303 us
+     - 242.8
+     - 136.1
+     - 20.2
+     - 11.3
+   * - handover
+     - 25
+     - 0.2 ns to 0.5 ns
+     - 41.7
+     - 21.0
+     - 17.4
+     - 8.7
+   * - ratio
+     - 150
+     - one reload a phase
+     - 4.05
+     - 2.15
+     - 10.1
+     - 5.4
+   * - clkdrv
+     - 35
+     - none (0.5 ns)
+     - 12.2
+     - 12.2
+     - 7.1
+     - 7.1
+   * - overload
+     - 2, then 3
+     - clock running, 330 us at 10 ns to 230 us at 20 ns
+     - 40.4
+     - 106.0
+     - 1.3
+     - 5.3
+   * - model
+     - 5
+     -
+     - 7.4
+     - 7.4
+     - 0.6
+     - 0.6
+   * - loop, psrr, headroom, bandwidth, noise, feedback, clamp
+     - 5 each
+     -
+     - 0.6 to 5.6
+     - 0.6 to 5.6
+     - 1.6
+     - 1.6
+   * - supply
+     - 1
+     -
+     - 20.0
+     - 20.0
+     - 0.3
+     - 0.3
+   * - total
+     - 431, then 432
+     -
+     -
+     -
+     - 137.1
+     - 63.2
+
+The runs are those of the rows: 20 samples at each of the five corners for
+ripple, 30 for ratio, the five corners and 10 samples at two of them for
+handover, the five corners and 10 samples at three of them for clkdrv. A CPU
+time is the user and system time of ``signoff sim signoff/dial.toml BENCH
+--corner ... -j 2`` (ngspice and signoff together) divided by its runs, on this
+8-core machine while other work shared it. "Before" is the deck of commit
+9833276, timed at tt and ff_cold with their samples (ripple, handover), at tt,
+ss_hot and ff_cold (main), at the five corners (ratio) and at ss_hot and ff_hot
+(overload). "After" is the deck as committed, timed at the five corners, with
+the samples of ripple and ratio at every corner and those of handover and clkdrv
+at tt and ff_cold (and ss_cold for clkdrv). The benches that did not change were
+timed once at their corners. The idle
+clean-clone run quoted in DIAL architecture (section Run time) gave 82
+CPU-minutes for ripple, 25 for main, 22 for handover, 10 for ratio and 7 for
+clkdrv, near the figures before in the table.
+
+clkdrv keeps its 0.5 ns step. At 1 ns the reset-to-steering delay at ss_cold
+moved from 9.358 to 9.537 ns and sample 7 at ss_cold read 10.08 ns against the
+10 ns of phase_delay_mismatch, and at 2 ns the same delay read 8.776 ns. The
+handover bench at 1 ns read every source dip lower, by up to 5.1% (ff_cold,
+sample 9), so it takes 0.5 ns.
+
+.. list-table:: Figures of the changed benches before and after
+   :header-rows: 1
+
+   * - Bench, figure
+     - Corner
+     - Before
+     - After
+   * - ripple, ripple_low_mvpp, worst of 20 samples
+     - tt
+     - 1.179 mV pp (sample 14)
+     - 1.172 mV pp (sample 14)
+   * - ripple, ripple_low_mvpp, worst of 20 samples
+     - ff_cold
+     - 1.561 mV pp (sample 14)
+     - 1.574 mV pp (sample 14)
+   * - main, gain_error_pct, new plateaus at 2 ns and 20 ns
+     - tt
+     - 1.301%
+     - 1.289%
+   * - main, gain_error_pct, new plateaus at 2 ns and 20 ns
+     - ss_hot
+     - 15.620%
+     - 15.623%
+   * - main, gain_error_pct, new plateaus at 2 ns and 20 ns
+     - ff_cold
+     - 15.478%
+     - 15.478%
+   * - handover, source_dip_mv and dead_ns
+     - tt
+     - 50.25 mV, 0 ns
+     - 50.31 mV, 0 ns
+   * - handover, source_dip_mv and dead_ns, worst of 10 samples
+     - ff_cold
+     - 57.07 mV (sample 3), 0 ns
+     - 56.39 mV (sample 2), 0 ns
+   * - ratio, ratio, worst of 30 samples
+     - tt
+     - 9.9743 (sample 28)
+     - 9.9743 (sample 28)
+   * - ratio, ratio, worst of 30 samples
+     - ff_cold
+     - 9.97298 (sample 28)
+     - 9.97298 (sample 28)
+   * - overload, recovery_us, clock running, 330 us at 10 ns and 230 us at 20 ns
+     - ss_cold
+     - 89.146 us
+     - 89.135 us
+   * - overload, recovery_us, clock running, 330 us at 10 ns and 230 us at 20 ns
+     - fs_cold_highrc
+     - 91.573 us
+     - 91.567 us
+
+Every figure comes from ``signoff sim`` at the corner named, on signoff/dial.toml
+or, for fs_cold_highrc, sweeps/crossings.toml, with the deck before and after
+the change. The main rows compare the step alone, both on the plateaus of the
+settling repair (see Settling of the main bench, which also gives the figures
+before that repair). Every one of ratio's 300 values (30 samples, two phases)
+at each of the five corners was the same to the printed six digits. The
+handover's dead time stayed at zero in all 25 runs compared, and no source dip
+moved by more than 2.0%.
+
+The ripple of the smaller samples is resolved less well than its worst. Over the
+80 values at tt and ff_cold the largest move from 1 ns was 4.1% at 10 ns (tt,
+sample 13, 0.674 to 0.647 mV pp), and 3.7%, 3.3% and 3.5% at 2, 3 and 5 ns, so
+the move does not shrink with the step. The decks that ``signoff sim`` wrote
+for tt samples 6, 11, 13 and 17 were run again in ngspice at 0.5 ns, which put the 1 ns figures up to 2.5% off
+(sample 13 read 0.659 mV pp at 0.5 ns and 0.674 at 1 ns) and the 10 ns figures
+within 2.7%. The worst samples at tt and ff_cold, which set the row, moved by
+at most 1.0%. With 10 ns steps the worst ripple at the other corners was
+1.095 mV pp (ss_cold), 0.912 mV pp (ss_hot) and 1.240 mV pp (ff_hot, sample
+14).
+
+The table adds up to 63 CPU-minutes for the benches of signoff/dial.toml
+against 137 before. A whole ``signoff run signoff/dial.toml -j 2`` on commit
+925864e ran the 432 runs in 1840 s of wall time and 60.7 CPU-minutes and gave
+SIGNOFF PASS, with every figure as above. ``signoff run
+signoff/dial_inpair.toml -j 2`` took 3.2 CPU-minutes (SIGNOFF PASS), and
+``make test`` and ``make layout`` take seconds. A whole ``.ci/run`` should
+therefore take about 65 CPU-minutes, and about 85 once the planned 20
+CPU-minutes of power-down rows are added.
+
+The power-down rows came in at less than planned: ``powerdown`` takes about
+3 CPU-seconds a corner and ``wakeup`` about 76 (both ranges, timed through
+``signoff sim`` at tt and ss_hot), 6.6 CPU-minutes at the five corners. The
+clock driver's longer devices (Logic in power-down) made a clkdrv run about
+25% dearer, about 2 CPU-minutes more. The ``.ci/run`` on a clean clone of
+commit 0ab8cab, with ../shared beside it and an empty HOME, which holds all of
+these, ended with "every step passed" in 1062 s (17.7 min) of wall time and
+100.6 CPU-minutes (5931 s user, 103 s system, ``/usr/bin/time -v``) on 8
+cores. Both configurations gave SIGNOFF PASS, and the spec check of
+signoff/dial.toml took 1002 s. That is more than the 72 CPU-minutes that the
+table and the new rows add up to. The table's times come from runs on two
+workers, and the CI run keeps all eight cores busy. No run separated that
+effect from the others, so the 28 CPU-minutes between the two are not
+accounted for here.
+
+Earlier whole runs
+~~~~~~~~~~~~~~~~~~
+
 In the whole sign-off run on 8 cores the spec check took 759 s of wall time and
 the simulations added up to about 100 CPU-minutes. The main bench (231 us of
 simulated time) took 208 to 243 s at each corner, about 1.0 CPU-second for each
@@ -164,9 +380,8 @@ kit devices, ``.ci/run`` on a clean clone of commit 493d465 took 1766 s
 every figure of the datasheet's table the same as in the 75bbec3 run. Those
 changes left every netlist that CI simulates as it was, so the 18 CPU-minutes
 between the two runs are most likely the spread between repeated runs on this
-machine. The 200
-CPU-minutes that keep a 2-core machine inside CI's two hours are exceeded by 4
-to 13%.
+machine. The 200 CPU-minutes that keep a 2-core machine inside CI's two hours
+were exceeded by 4 to 13%, which led to the step changes above.
 
 Handover without precharge
 --------------------------
@@ -803,14 +1018,17 @@ does not remove. With the pairs at l 0.3 um the total is 16.5 pA at tt and
 Crossings
 ---------
 
-``make crossings`` runs the short benches of every block (headroom, clkdrv,
-feedback, handover, ratio, bandwidth, loop, noise, psrr, ripple and overload)
+``make crossings`` runs the main bench and the short benches of every block
+(headroom, clkdrv, feedback, handover, ratio, bandwidth, loop, noise, psrr,
+ripple and overload)
 once at 14 crossings that the five sign-off corners do not reach, with two
 mismatch samples for the rows that have samples. The corners are in
 sweeps/crossings.toml, which CI does not run: ff at 105 C and 1.62 V, ss at 0 C
 and 1.98 V, ss with low passives and ff with high passives at both
 temperatures, sf and fs at 105 C at both supplies, and sf and fs with high
-passives at 0 and 105 C (1.62 V). The main bench is not run there.
+passives at 0 and 105 C (1.62 V). The main bench was added after its settling
+repair (see Settling of the main bench), and the runs below were made without
+it.
 
 The first run, after the repairs above with dial_inpair extracted (19.6 min of
 wall time and 150 CPU-minutes on 8 cores), missed two rows: pair_vsg at 0.904 V
@@ -1564,3 +1782,150 @@ Attempts that failed
    * - lvt tail sensor at l 0.5 um, as a single device
      - still 146 nA at ff_hot, so it was not tried in the driver
      - the delayed cut
+
+Settling of the main bench
+--------------------------
+
+At ff with high passives and 105 C the ``main`` bench read gain_error_pct of
+18.72% (``signoff sim sweeps/crossings.toml main --corner ff_hot_highrc``),
+with low_zero 4.8 mV below high_zero. Its plateaus had been sized for 5.3 time
+constants at tt, but rf and cf are about a third larger at the high-passive
+corners at 105 C. A copy of the bench at ff_hot_highrc with plateaus of 150 us
+on the high range and 30 us on the low range, at 10 ns steps, gave time
+constants of 16.0 us (high) and 1.39 us (low) from the tails of its steps. The
+bench had read the high-range levels 64 us (4.0 time constants) after their
+steps and the low-range levels 7 us after theirs, so each level kept part of
+its last step. high_30 kept 2.0 mV of its 108 mV step, and low_zero 3.6 mV of
+the 359 mV step from 3 uA to zero.
+
+Referring each step to the level read just before it would still leave the
+unsettled part of each step in its reading, so it needs the same settling and
+is not cheaper. Each level is now read after at least 5.3 time constants at that
+corner instead. The high-range levels are read 86 us after their step (the
+first one 86 us after the end of the supply ramp), and the low-range levels
+9 us after theirs, as two-period averages. The run grew from 231 to 303 us.
+
+.. list-table:: gain_error_pct of ``main`` (``signoff sim`` at the corner)
+   :header-rows: 1
+
+   * - Corner
+     - Before (231 us, 2 ns)
+     - After (303 us, 20 ns)
+   * - tt
+     - 2.008%
+     - 1.289%
+   * - ss_cold
+     - not run
+     - 9.170%
+   * - ss_hot
+     - 14.613%
+     - 15.623%
+   * - ff_cold
+     - 15.612%
+     - 15.478%
+   * - ff_hot
+     - not run
+     - 10.392%
+   * - ff_hot_highrc (crossings)
+     - 18.721%
+     - 19.464%
+   * - ss_cold_1v98 (crossings)
+     - 8.373%
+     - 9.182%
+
+The worst corner of main_corners moved from ff_cold to ss_hot, where the old
+bench had read a full point low. At ss_cold_1v98 error_high_30_pct went from
+5.81% to 8.53%. At ff_hot_highrc the long copy gave settled errors of 19.70%
+(high range, 30%), 19.57% (high, 100%), 19.75% (low, 30%) and 19.64% (low,
+100%), where the bench reads 19.46%, 19.28%, 19.02% and 19.16%. The 0.5% that
+5.3 time constants leave of each step is the rest. The step to zero is 3.3
+times the 30% step of the low range, so it takes most from error_low_30_pct.
+
+The bench also prints the output levels and the transimpedance of each range.
+
+.. list-table:: Output levels at tt (``signoff sim signoff/dial.toml main --corner tt``)
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - tt
+   * - out_zero_high_v
+     - out with no input, high range
+     - 0.9685 V
+   * - out_full_high_v
+     - out at 300 nA, high range
+     - 0.6723 V
+   * - out_zero_low_v
+     - out with no input, low range
+     - 0.9686 V
+   * - out_full_low_v
+     - out at 3 uA, low range
+     - 0.6720 V
+   * - gain_high_mohm
+     - transimpedance of the high range, zero to full scale
+     - 0.9875 Mohm
+   * - gain_low_kohm
+     - transimpedance of the low range, zero to full scale
+     - 98.86 kohm
+
+Overload recovery with the clock running
+----------------------------------------
+
+The ``overload`` bench held clk low, so one pair stayed steered and no handover
+took part in the recovery, and the row overload_recovery ran only at ss_hot and
+ff_hot, on the view that the hot corners recover slowest. A clocked copy gave
+91.6 us at fs_cold_highrc and 89.1 us at ss_cold against 100 us, where 79.3 us
+at ss_hot had been quoted. The clock itself adds little (ss_hot 79.28 us with
+the clock stopped and 79.70 us with it running, ff_hot 48.90 and 49.15 us).
+rf and cf are as large at ss_cold as at ss_hot, the clamp holds inn higher
+when cold (clamp_hold_v of 0.379 V at ss_cold, 0.262 V at ss_hot), and among
+the corners with high passives the recovery is longest where the clamp holds
+inn highest.
+
+The bench now drives clk with the 1 MHz clock through 200 ohm, as ``ripple``
+does, and the row runs at ss_cold, ss_hot and ff_hot. The run was cut from
+330 us to 230 us, with the final level averaged from 220 to 230 us, at 20 ns
+steps. A clocked copy of 330 us at 10 ns at ss_cold and fs_cold_highrc wrote out
+its output, and the recovery was computed again from that waveform for runs
+ending earlier. It moved by at most 0.002 us for an end at 230 us, by 0.011 us
+at 200 us and by 0.5 to 0.9 us at 180 us. The peaks of inn and of the gate-well
+voltage fall at 29 to 30 us, inside the overload. The committed bench then gave
+89.135 us and 91.567 us at the two corners, against 89.146 us and 91.573 us
+from the 330 us copy. A run costs 106 CPU-seconds.
+
+.. list-table:: Overload recovery with the clock running (``signoff sim``, 230 us at 20 ns)
+   :header-rows: 1
+
+   * - Corner
+     - clamp_hold_v
+     - inn_peak_v
+     - recovery_us
+   * - tt
+     - 0.323 V
+     - 0.788 V
+     - 69.62 us
+   * - ss_cold
+     - 0.379 V
+     - 0.847 V
+     - 89.14 us
+   * - ss_hot
+     - 0.262 V
+     - 0.722 V
+     - 79.70 us
+   * - ff_cold
+     - 0.327 V
+     - 0.796 V
+     - 54.61 us
+   * - ff_hot
+     - 0.209 V
+     - 0.671 V
+     - 49.15 us
+   * - fs_cold_highrc (crossings)
+     - 0.390 V
+     - 0.857 V
+     - 91.57 us
+
+tt, ss_hot, ff_cold and ff_hot were run with ``signoff sim signoff/dial.toml
+overload``, and ss_cold and fs_cold_highrc with ``signoff sim
+sweeps/crossings.toml overload``. The worst is 91.6 us at fs_cold_highrc,
+8.4 us inside the limit.
