@@ -3,7 +3,7 @@
 * power-down leakage
 * the driver stays powered in power-down. every pmos that is then off with vdd
 * across it is at l=0.25 and about 1.7 times wider, stacked, or fed through cut,
-* because at l=0.15 it leaks about 0.1 ua per um at ff_hot. the delay chain and
+* because at l=0.15 it leaks about 0.1 uA per um at ff_hot. the delay chain and
 * taps are lengthened whole so that the readers of both ramps of a stage match
 
 * clock input, nand with pd_n so that power-down reads as a clock stopped low.
@@ -108,9 +108,9 @@ xt3b_n d3_n d3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * pair b sensors
 * weak n against strong p so that an output reads off only near its rail. the tail
-* sensor's p is lvt to read the steering switch on within about 0.4 v of vdd.
+* sensor's p is lvt to read the steering switch on within about 0.4 V of vdd.
 * every sensor that is off in power-down takes its pull-up through cut, since the
-* lvt sensor alone leaks about 1.1 ua at ff_hot
+* lvt sensor alone leaks about 1.1 uA at ff_hot
 xstb_c tail_b_s cut vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xstb_p on_tail_b tail_b_n tail_b_s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstb_n on_tail_b tail_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

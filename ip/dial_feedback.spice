@@ -30,7 +30,7 @@ xrl2 l1 fl vss sky130_fd_pr__res_high_po w=0.69 l=105.05
 xcf inn vota sky130_fd_pr__cap_mim_m3_1 w=77.31 l=77.31
 
 * force gates, nmos at most 1.2 kohm from 0.085 to 0.44 V at the slow corners.
-* The pmos conducts only above about 0.9 V, so it matters only while the loop
+* the pmos conducts only above about 0.9 V, so it matters only while the loop
 * settles and vota swings high.
 xfhn fh high_en vota vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfhp fh high_en_b vota vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

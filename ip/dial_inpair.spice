@@ -14,8 +14,8 @@ xt8 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.
 xsa csa tail_a_n tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsb csb tail_b_n tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* pair a, source and well on csa, two w=200 units each side for 120 um2.
-* l=0.3 keeps vsg under 0.9 v at sf, 0 c, 1.62 v (0.904 v at l=0.35)
+* pair a, source and well on csa, two w=200 units each side for 120 um2
+* l=0.3 keeps vsg under 0.9 V at sf, 0 C and 1.62 V
 xap1 dp inp csa csa sky130_fd_pr__pfet_01v8 w=200 l=0.3 ad=58 as=58 pd=400.58 ps=400.58
 xap2 dp inp csa csa sky130_fd_pr__pfet_01v8 w=200 l=0.3 ad=58 as=58 pd=400.58 ps=400.58
 xan1 dn inn csa csa sky130_fd_pr__pfet_01v8 w=200 l=0.3 ad=58 as=58 pd=400.58 ps=400.58
