@@ -13,14 +13,14 @@ from figures import FigureError  # noqa: E402
 
 
 def test_echo_lines_are_read_in_order():
-    assert figures.read_figures(CASES / "main_run.log") == [
+    assert figures.read_figures(CASES / "main_run.txt") == [
         ("error_high_30_pct", -1.2517), ("gain_high_mohm", 0.990207), ("gain_low_kohm", 98.8342),
         ("out_high_zero_v", 0.971214), ("input_offset_a_mv", -1.58), ("ratio", 9.98),
         ("gain_error_pct", 2.00834)]
 
 
 def test_measures_are_read_when_asked():
-    read = dict(figures.read_figures(CASES / "main_run.log", measures=True))
+    read = dict(figures.read_figures(CASES / "main_run.txt", measures=True))
     assert read["high_zero"] == 0.971214
     assert read["high_100"] == 0.674152
     assert "TEMP" not in read and len(read) == 9
@@ -40,10 +40,10 @@ def test_figures_are_shown_with_their_units(name, value, shown):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("garbled.log", "garbled.log:12: gain_high_mohm is not a number"),
-    ("not_finite.log", "gain_low_kohm is not finite"),
-    ("no_figures.log", "holds no figure"),
-    ("no_such_run.log", "is missing"),
+    ("garbled.txt", "garbled.txt:12: gain_high_mohm is not a number"),
+    ("not_finite.txt", "gain_low_kohm is not finite"),
+    ("no_figures.txt", "holds no figure"),
+    ("no_such_run.txt", "is missing"),
 ])
 def test_garbled_or_missing_log_fails(case, message):
     with pytest.raises(FigureError, match=message):
@@ -56,7 +56,7 @@ def run(*args):
 
 
 def test_command_prints_every_figure():
-    result = run("--need", "gain_error_pct", str(CASES / "main_run.log"))
+    result = run("--need", "gain_error_pct", str(CASES / "main_run.txt"))
     assert result.returncode == 0
     assert result.stdout.splitlines()[0] == "error_high_30_pct = -1.25 %"
     assert result.stdout.splitlines()[-1] == "gain_error_pct = 2.01 %"
@@ -64,7 +64,7 @@ def test_command_prints_every_figure():
 
 
 def test_command_fails_without_a_needed_figure():
-    result = run("--need", "gain_error_pct", str(CASES / "no_figures.log"))
+    result = run("--need", "gain_error_pct", str(CASES / "no_figures.txt"))
     assert result.returncode == 1 and "holds no figure" in result.stderr
-    result = run("--need", "wake_up_us", str(CASES / "main_run.log"))
+    result = run("--need", "wake_up_us", str(CASES / "main_run.txt"))
     assert result.returncode == 1 and "no wake_up_us" in result.stderr

@@ -34,7 +34,7 @@ def test_missing_gds_fails(tmp_path):
 def test_garbled_gds_fails(tmp_path):
     (tmp_path / "build" / "gds").mkdir(parents=True)
     (tmp_path / "doc").mkdir()
-    garbled = (ROOT / "tests" / "cases" / "layout_image" / "garbled.gds").read_bytes()
+    garbled = (ROOT / "tests" / "cases" / "layout_image" / "garbled_gds.txt").read_bytes()
     (tmp_path / "build" / "gds" / "dial_inpair.gds").write_bytes(garbled)
     result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120)
