@@ -1,4 +1,3 @@
-import shutil
 import sys
 from pathlib import Path
 
@@ -13,17 +12,6 @@ from characteristics import TableError  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ff_cold", "ff_hot"]
 
-
-def run_folder(name, tmp_path):
-    """A case run folder as signoff leaves it: the logs are kept as run.log.txt,
-    so that no committed file looks like simulator output."""
-    source = CASES / name
-    target = tmp_path / name
-    if source.is_dir():
-        shutil.copytree(source, target)
-        for log in target.rglob("run.log.txt"):
-            log.rename(log.with_name("run.log"))
-    return target
 
 
 def rows_by_name():
@@ -86,8 +74,8 @@ def test_spread_needs_two_samples():
         characteristics.spread([1.0])
 
 
-def test_table_of_a_run(tmp_path):
-    text = characteristics.table([CASES / "config.toml"], [run_folder("run", tmp_path)])
+def test_table_of_a_run(case_copy):
+    text = characteristics.table([CASES / "config.toml"], [case_copy(CASES / "run")])
     rows = {cells[0]: cells[1:] for cells in table_rows(text)}
     assert rows["gain_error"] == ["largest transimpedance error, every corner", "2 (tt)", "2",
                                   "14.6 (ss_hot)", "%", "at most 7", "schematic, dial_inpair extracted",
@@ -99,8 +87,8 @@ def test_table_of_a_run(tmp_path):
     assert rows["switched"][3] == "36 (ff_hot)" and rows["switched"][-1] == "stretch, missed"
 
 
-def test_main_figures_of_a_run(tmp_path):
-    text = characteristics.table([CASES / "config.toml"], [run_folder("run", tmp_path)])
+def test_main_figures_of_a_run(case_copy):
+    text = characteristics.table([CASES / "config.toml"], [case_copy(CASES / "run")])
     rows = {cells[0]: cells[1:] for cells in table_rows(text)}
     assert rows["Transimpedance, high range"][1:5] == ["0.85 (ff_cold)", "0.99", "1.15 (ss_hot)", "Mohm"]
     assert rows["Transimpedance, low range"][1:5] == ["85 (ff_cold)", "99", "115 (ss_hot)", "kohm"]
@@ -109,16 +97,16 @@ def test_main_figures_of_a_run(tmp_path):
     assert "Output level (high_30)" not in rows
 
 
-def test_printed_output_levels_replace_the_measures(tmp_path):
-    lines = characteristics.main_lines(run_folder("levels_run", tmp_path), CORNERS, "schematic")
+def test_printed_output_levels_replace_the_measures(case_copy):
+    lines = characteristics.main_lines(case_copy(CASES / "levels_run"), CORNERS, "schematic")
     names = [line[0] for line in lines]
     assert names == ["Transimpedance, high range", "Transimpedance, low range",
                      "Output level (out_high_full_v)", "Output level (out_high_zero_v)"]
     assert lines[2][2:5] == ["0.585 (ss_hot)", "0.673", "0.673 (tt)"]
 
 
-def test_input_offset_of_a_run(tmp_path):
-    lines = characteristics.offset_lines(run_folder("run", tmp_path), CORNERS, "schematic")
+def test_input_offset_of_a_run(case_copy):
+    lines = characteristics.offset_lines(case_copy(CASES / "run"), CORNERS, "schematic")
     rows = {line[0]: line[1:] for line in lines}
     assert "3 samples a corner" in rows["Input offset"][0]
     assert rows["Input offset"][1:4] == ["-2 (ss_hot sample 1)", "1.833", "3 (tt sample 3)"]
@@ -133,16 +121,16 @@ def test_input_offset_of_a_run(tmp_path):
     ("unknown_corner_run", "warm is not a corner"),
     ("no_such_run", "missing"),
 ])
-def test_bad_main_run_fails(run, message, tmp_path):
+def test_bad_main_run_fails(run, message, case_copy):
     with pytest.raises(TableError, match=message):
-        characteristics.main_lines(run_folder(run, tmp_path), CORNERS, "schematic")
+        characteristics.main_lines(case_copy(CASES / run), CORNERS, "schematic")
 
 
-def test_run_without_offsets_fails(tmp_path):
+def test_run_without_offsets_fails(case_copy):
     with pytest.raises(TableError, match="ratio at tt sample 1: no figure input_offset_b_mv"):
-        characteristics.offset_lines(run_folder("short_run", tmp_path), CORNERS, "schematic")
+        characteristics.offset_lines(case_copy(CASES / "short_run"), CORNERS, "schematic")
     with pytest.raises(TableError, match="missing .*garbled_run/spec/ratio"):
-        characteristics.offset_lines(run_folder("garbled_run", tmp_path), CORNERS, "schematic")
+        characteristics.offset_lines(case_copy(CASES / "garbled_run"), CORNERS, "schematic")
 
 
 @pytest.mark.parametrize("name, message", [

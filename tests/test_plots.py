@@ -1,5 +1,4 @@
 import importlib.util
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -139,19 +138,8 @@ def test_missing_run_fails_with_a_message():
     assert not (CASES / "no_runs").exists()
 
 
-def model_run(name, tmp_path):
-    """A model bench folder with its logs, which are kept as .log.txt cases."""
-    source = CASES / name
-    target = tmp_path / name
-    if source.is_dir():
-        shutil.copytree(source, target)
-        for log in target.glob("*.log.txt"):
-            log.rename(log.with_name(log.name[:-len(".txt")]))
-    return target
-
-
-def test_noise_totals_come_from_the_model_benchs_logs(tmp_path):
-    totals = plots.noise_totals(model_run("model_run", tmp_path))
+def test_noise_totals_come_from_the_model_benchs_logs(case_copy):
+    totals = plots.noise_totals(case_copy(CASES / "model_run"))
     assert totals["phase_a_a_per_rthz"] == pytest.approx(16.5419, rel=1e-9)
     assert totals["phase_b_a_per_rthz"] == pytest.approx(16.6021, rel=1e-9)
     assert totals["switched_a_per_rthz"] == 16.0002
@@ -164,9 +152,9 @@ def test_noise_totals_come_from_the_model_benchs_logs(tmp_path):
     ("model_run_disagrees", "is not the duty-weighted figure"),
     ("no_such_run", "is missing"),
 ])
-def test_noise_totals_fail_on_a_bad_run(case, message, tmp_path):
+def test_noise_totals_fail_on_a_bad_run(case, message, case_copy):
     with pytest.raises(plots.DataError, match=message):
-        plots.noise_totals(model_run(case, tmp_path))
+        plots.noise_totals(case_copy(CASES / case))
 
 
 def test_noise_limit_is_the_rows():
