@@ -1335,8 +1335,11 @@ a millihertz. pbias is an ideal source at the bias deck's level in the OTA and
 filter decks, so that the bias block's noise enters the model once, through
 both of its paths. A last deck simulates the whole channel, as the ``noise``,
 ``bandwidth`` and ``psrr`` benches do, for comparison. The model integrates its
-density with the power-law rule between points that ngspice uses, on the same
-grid, so the two totals differ only by the model.
+density with a power-law rule between the points of the same grid. That rule
+is not exactly ngspice's: the channel's own summed density, integrated the
+model's way, gives 16.43 pA at tt against the 16.54 pA that ngspice prints
+(``make datasheet`` on commit 4261e97), so most of the 0.06 dB of
+model_agreement at tt comes from the integration and not from the model.
 
 Failures met while the bench was built:
 
