@@ -336,6 +336,11 @@ workers, and the CI run keeps all eight cores busy. No run separated that
 effect from the others, so the 28 CPU-minutes between the two are not
 accounted for here.
 
+The same run on a clean clone of commit 7ceb0cf, which changed only documents,
+tests and comment lines after 0ab8cab, ended with "every step passed" in 858 s
+(14.3 min) of wall time and 102.6 CPU-minutes (6047 s user, 107 s system), both
+configurations at SIGNOFF PASS.
+
 Earlier whole runs
 ~~~~~~~~~~~~~~~~~~
 
