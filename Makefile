@@ -2,7 +2,9 @@
 
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
-GDS = build/gds/dial_inpair.gds
+# the drawn leaves, one Magic script each beside the shared primitives
+LAYOUT_CELLS = $(sort $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
+GDS = $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 main: $(GDS)
 	@echo "make main: the main bench (bench/main.sp) at tt on one core, silent for about 2 to 3 minutes"
@@ -42,24 +44,26 @@ runts: $(GDS)
 pd-cases: $(GDS)
 	signoff sim sweeps/powerdown.toml pd_cases --corner $(CORNERS) -j 2 --out build/pd_cases
 
-# magic writes thousands of lines of box reports, so they go to a log
-$(GDS): layout/dial_inpair.tcl
+# every drawn leaf has its script layout/CELL.tcl; magic writes thousands of
+# lines of box reports, so they go to one log a cell
+$(GDS): build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build
 	@rm -f $@
-	@magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dial_inpair.tcl < /dev/null > build/layout.log 2>&1; \
+	@magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl < /dev/null > build/layout_$*.log 2>&1; \
 	status=$$?; \
 	if [ $$status -ne 0 ] || [ ! -s $@ ]; then \
-		grep -i -m 10 error build/layout.log || tail -n 5 build/layout.log; echo "layout: magic did not write $@ (exit $$status), log in build/layout.log"; exit 1; \
+		grep -i -m 10 error build/layout_$*.log || tail -n 5 build/layout_$*.log; echo "layout: magic did not write $@ (exit $$status), log in build/layout_$*.log"; exit 1; \
 	fi
-	@echo "layout: $@, log in build/layout.log"
+	@echo "layout: $@, log in build/layout_$*.log"
 
 # an explicit make layout always draws again, as the planted layout faults need
 layout:
 	@rm -f $(GDS)
 	@$(MAKE) --no-print-directory $(GDS)
 
+# one image a drawn leaf, doc/CELL.png
 layout-image: $(GDS)
-	klayout -zz -r layout/dial_inpair_png.py
+	@for cell in $(LAYOUT_CELLS); do klayout -zz -rd cell=$$cell -r layout/png.py || exit 1; done
 
 # offset-difference transfer to the low-range ripple, on a schematic copy
 # of the input stage, and the ripple left with no mismatch, extracted

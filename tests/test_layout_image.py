@@ -5,9 +5,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "layout" / "dial_inpair_png.py"
+SCRIPT = ROOT / "layout" / "png.py"
 
-spec = importlib.util.spec_from_file_location("dial_inpair_png", SCRIPT)
+spec = importlib.util.spec_from_file_location("png", SCRIPT)
 image = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(image)
 
@@ -24,7 +24,7 @@ def test_scale_bar_needs_a_positive_width(width):
 
 
 def test_missing_gds_fails(tmp_path):
-    result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)], cwd=tmp_path,
+    result = subprocess.run(["klayout", "-zz", "-rd", "cell=dial_inpair", "-r", str(SCRIPT)], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert "build/gds/dial_inpair.gds is missing" in result.stdout + result.stderr
@@ -36,7 +36,14 @@ def test_garbled_gds_fails(tmp_path):
     (tmp_path / "doc").mkdir()
     garbled = (ROOT / "tests" / "cases" / "layout_image" / "garbled_gds.txt").read_bytes()
     (tmp_path / "build" / "gds" / "dial_inpair.gds").write_bytes(garbled)
-    result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)], cwd=tmp_path,
+    result = subprocess.run(["klayout", "-zz", "-rd", "cell=dial_inpair", "-r", str(SCRIPT)], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert not (tmp_path / "doc" / "dial_inpair.png").exists()
+
+
+def test_missing_cell_name_fails(tmp_path):
+    result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "give the cell" in result.stdout + result.stderr

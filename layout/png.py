@@ -2,8 +2,7 @@ import math
 import os
 import sys
 
-gds = "build/gds/dial_inpair.gds"
-png = "doc/dial_inpair.png"
+# renders doc/CELL.png from build/gds/CELL.gds; klayout -zz -rd cell=CELL -r layout/png.py
 
 # kit layers worth seeing, colour by purpose
 layers = {
@@ -28,8 +27,14 @@ def scale_length(width_um):
     return max(step * decade for step in (1, 2, 5) if step * decade <= quarter)
 
 
-def main():
+def main(cell):
     import pya
+
+    if not cell:
+        print("give the cell: klayout -zz -rd cell=CELL -r layout/png.py", file=sys.stderr)
+        sys.exit(1)
+    gds = f"build/gds/{cell}.gds"
+    png = f"doc/{cell}.png"
 
     # klayout ends with status 0 and prints nothing for SystemExit with a message
     if not os.path.isfile(gds):
@@ -65,10 +70,15 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.set_config("ruler-color", "#000000")
-    view.zoom_box(pya.DBox(box.left, box.bottom - 3 * gap, box.right, box.top).enlarged(0.02 * box.width(), 0))
-    view.save_image_with_options(png, 400, 1100, 0, 0, 0, pya.DBox(), False)
+    frame = pya.DBox(box.left, box.bottom - 3 * gap, box.right, box.top).enlarged(0.02 * box.width(), 0)
+    view.zoom_box(frame)
+    # the longer side 1100 pixels, the shorter one at least 300
+    scale = 1100 / max(frame.width(), frame.height())
+    width, height = (max(300, round(side * scale)) for side in (frame.width(), frame.height()))
+    view.save_image_with_options(png, width, height, 0, 0, 0, pya.DBox(), False)
     print(f"generated {png} from {gds} with a {length:g} um scale bar")
 
 
 if __name__ == "__main__":
-    main()
+    # klayout's -rd cell=CELL defines the global cell
+    main(globals().get("cell", ""))

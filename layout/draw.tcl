@@ -1,0 +1,226 @@
+# Drawing primitives shared by the cell scripts: painted rectangles, vias,
+# bars, port labels, and the kit's MOSFET generator placed at a centre with
+# the offsets of its contact rows. Each cell script sources this file, draws
+# its own floorplan and writes build/gds/CELL.gds. All coordinates in um.
+
+drc off
+snap internal
+
+# stop the drawing with a message; the cell's GDS is then never written
+proc refuse {message} {
+    puts "layout error: $message"
+    quit -noprompt
+}
+
+proc need {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        refuse $message
+    }
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc patch {layer x y dx dy} {
+    rect $layer [expr {$x - $dx / 2.0}] [expr {$y - $dy / 2.0}] \
+        [expr {$x + $dx / 2.0}] [expr {$y + $dy / 2.0}]
+}
+
+proc via1 {x y} { patch via1 $x $y 0.32 0.4 }
+proc via2 {x y} { patch via2 $x $y 0.4 0.4 }
+proc via3 {x y} { patch via3 $x $y 0.4 0.4 }
+proc gatevia {x y} { patch via1 $x $y 0.32 0.26 }
+
+proc hbar {layer y x1 x2 {width 0.4}} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vbar {layer x y1 y2 {width 0.4}} {
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# metal3 from one metal2 bar to another
+proc stub {x y1 y2} {
+    vbar metal3 $x $y1 $y2
+    via2 $x $y1
+    via2 $x $y2
+}
+
+# a label, and a port where a number is given
+proc tag {name layer x y {port -1}} {
+    patch $layer $x $y 0.2 0.2
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name center $layer
+    if {$port >= 0} {
+        port make $port
+    }
+}
+
+# MIM plates painted directly, top plate (metal4) and bottom plate (metal3)
+# centred at cx, cy; they extract as one cap_mim_m3_1 of w by l. The
+# generator stops at 30 um a side.
+proc mim {cx cy w l} {
+    set hw [expr {$w / 2.0}]
+    set hl [expr {$l / 2.0}]
+    rect metal3 [expr {$cx - $hw - 0.14}] [expr {$cy - $hl - 0.14}] \
+        [expr {$cx + $hw + 0.14}] [expr {$cy + $hl + 0.14}]
+    rect mimcap [expr {$cx - $hw}] [expr {$cy - $hl}] [expr {$cx + $hw}] [expr {$cy + $hl}]
+    rect mimcc [expr {$cx - $hw + 0.2}] [expr {$cy - $hl + 0.2}] \
+        [expr {$cx + $hw - 0.2}] [expr {$cy + $hl - 0.2}]
+    rect metal4 [expr {$cx - $hw}] [expr {$cy - $hl}] [expr {$cx + $hw}] [expr {$cy + $hl}]
+}
+
+# MOSFET from the kit's generator, centred at cx, cy.
+# The generator draws fingers at a pitch of l + 0.29 um, source and drain
+# strips in metal1 over the diffusion, a gate contact row above and below
+# the fingers, and a guard ring in metal1; the offsets below follow from it.
+# half_x and half_y are the generated cell's half outline (the n-well of a
+# PMOS, the guard ring of an NMOS), read from the cell after it is drawn.
+proc device {type name cx cy w l nf} {
+    global dev
+    set p [sky130::sky130_fd_pr__${type}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf $nf
+    # Full contact rows on all four sides of the ring collide at its
+    # corners, so the top and bottom rows stop short of them. The small
+    # NMOS ring is tied only along its top and bottom.
+    if {[string match nfet* $type]} {
+        set sides {0 0 100 100}
+    } else {
+        set sides {100 100 70 70}
+    }
+    foreach key {viagl viagr viagt viagb} coverage $sides {
+        dict set p $key $coverage
+    }
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${type} $name {*}$p
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set half_x [expr {($x2 - $x1) / 400.0}]
+    set half_y [expr {($y2 - $y1) / 400.0}]
+    move to [expr {$cx - $half_x}]um [expr {$cy - $half_y}]um
+    select clear
+
+    set pitch [expr {$l + 0.29}]
+    if {[string match nfet* $type]} {
+        set gate_gap 0.16
+        set ring_in 0.67
+    } else {
+        set gate_gap 0.205
+        set ring_in 0.715
+    }
+    dict set dev $name [dict create cx $cx cy $cy w $w l $l nf $nf \
+        pitch $pitch gate_gap $gate_gap ring_in $ring_in \
+        half_x $half_x half_y $half_y]
+}
+
+# the half outline of a device drawn once, off the drawing, then removed
+proc outline {type w l nf} {
+    global dev
+    device $type outline_probe 0 0 $w $l $nf
+    set size [list [g outline_probe half_x] [g outline_probe half_y]]
+    select cell outline_probe
+    delete
+    select clear
+    dict unset dev outline_probe
+    return $size
+}
+
+proc g {name key} {
+    global dev
+    return [dict get $dev $name $key]
+}
+
+# x of source/drain strip k, 0 to nf
+proc column {name k} {
+    return [expr {[g $name cx] + ($k - [g $name nf] / 2.0) * [g $name pitch]}]
+}
+
+# x of the gate contact of finger j, 0 to nf - 1
+proc pad {name j} {
+    return [expr {[g $name cx] + ($j - ([g $name nf] - 1) / 2.0) * [g $name pitch]}]
+}
+
+proc ring_x {name} {
+    return [expr {[g $name nf] / 2.0 * [g $name pitch] + 0.57}]
+}
+
+# y of the gate contact row above (1) or below (-1) the fingers
+proc gate_y {name side} {
+    set offset [expr {[g $name w] / 2.0 + [g $name gate_gap] + 0.115}]
+    return [expr {[g $name cy] + $side * $offset}]
+}
+
+proc ring_y {name side} {
+    set offset [expr {[g $name w] / 2.0 + [g $name ring_in] + 0.115}]
+    return [expr {[g $name cy] + $side * $offset}]
+}
+
+# metal2 bar at y over the strips of one parity (0 outer, 1 inner), with
+# the guard ring tied in where ring is set, reaching on to every x in reach
+proc strap {name y parity {ring 0} {reach {}}} {
+    set nf [g $name nf]
+    set xs {}
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        via1 [column $name $k] $y
+        lappend xs [column $name $k]
+    }
+    if {$ring} {
+        set cx [g $name cx]
+        set rx [ring_x $name]
+        via1 [expr {$cx - $rx}] $y
+        via1 [expr {$cx + $rx}] $y
+        lappend xs [expr {$cx - $rx}] [expr {$cx + $rx}]
+    }
+    foreach x $reach {
+        lappend xs $x
+    }
+    set xs [lsort -real $xs]
+    hbar metal2 $y [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
+}
+
+# both gate contact rows joined in metal1
+proc gates {name} {
+    set nf [g $name nf]
+    set half [expr {max([g $name l] - 0.04, 0.6) / 2.0}]
+    foreach side {1 -1} {
+        hbar metal1 [gate_y $name $side] [expr {[pad $name 0] - $half}] \
+            [expr {[pad $name [expr {$nf - 1}]] + $half}] 0.23
+    }
+}
+
+# gate contact at the pad nearest to x, brought out on metal2 to x
+proc gate_tap {name side x} {
+    set nf [g $name nf]
+    set best 0
+    for {set j 1} {$j < $nf} {incr j} {
+        if {abs([pad $name $j] - $x) < abs([pad $name $best] - $x)} {
+            set best $j
+        }
+    }
+    set y [gate_y $name $side]
+    set px [pad $name $best]
+    gatevia $px $y
+    hbar metal2 $y [expr {min($px, $x) - 0.2}] [expr {max($px, $x) + 0.2}]
+    return $y
+}
+
+proc ring_tap {name side} {
+    set y [ring_y $name $side]
+    gatevia [g $name cx] $y
+    return $y
+}
+
+# the top cell to build/gds/CELL.gds
+proc write_cell {cell} {
+    select top cell
+    file mkdir build/gds
+    gds write build/gds/$cell.gds
+    puts "layout: build/gds/$cell.gds"
+    quit -noprompt
+}
