@@ -1,4 +1,4 @@
-.PHONY: main test netlists signoff crossings runts pd-cases layout layout-image transfer datasheet characteristics
+.PHONY: main test netlists signoff crossings runts pd-cases inpair-sizes layout layout-image transfer datasheet characteristics
 
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
@@ -38,6 +38,10 @@ crossings: $(GDS)
 # the longest and shortest phase delays
 runts: $(GDS)
 	signoff sim sweeps/runts.toml runts --corner ss_hot_lowrc,ss_cold,ff_cold --samples 2 -j 2 --out build/runts
+
+# dial_inpair drawn at other pair-unit sizes, DRC and LVS of each copy
+inpair-sizes:
+	sweeps/inpair_sizes.sh
 
 # power-down cases: a pd pulse during an overload and with the clock stopped
 # at either level, and 3 uA on the high range in power-down

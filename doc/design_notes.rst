@@ -639,6 +639,86 @@ them on the right. The kit's MIM generator stops at 30 um, so the reservoir's
 plates are painted, and the extraction gives one cap_mim_m3_1 of w 70 um and
 l 70 um as in the schematic.
 
+Unit size
+~~~~~~~~~
+
+The first script fixed the unit pitch, the dummy offset, the row height and
+the track heights as numbers while the unit's outline followed w and l. Copies
+of that script (commit 48dc6d2) with the unit's size changed failed: at l 0.37
+and 0.40 um DRC found nwell.2a (wells of neighbouring units closer than
+1.27 um), and at w 27 um per finger LVS failed as well as DRC, because the
+upper row's inn gate-tap bar landed on the inp track and shorted inp to inn. The script now reads the
+unit's and the dummy's outline from the generator (``outline`` in
+layout/draw.tcl) and places every column, row, bus, trunk and the replica from
+them: the wells keep 1.81 um between units and 1.66 um to the dummies, each
+row's outline clears the track band by 0.055 um, and every x beyond the array
+follows the dummies' outer edge. The script stops with a message where two
+wells would come closer than 1.27 um, where the nearer gate row's bar would
+come within 0.14 um of the tracks, or where the replica's well would meet its
+sources' wells.
+
+``make inpair-sizes`` (sweeps/inpair_sizes.sh) draws a copy of the cell at
+each size, with the pair units and the replica set to the same w and l in the
+copy's schematic, and runs ``signoff run --only drc,lvs`` on it. Its run on the
+tree of this note's commit gave:
+
+.. list-table:: dial_inpair at other unit sizes (``make inpair-sizes``)
+   :header-rows: 1
+
+   * - Finger w
+     - l
+     - DRC
+     - LVS
+     - Area
+   * - 25 um
+     - 0.30 um
+     - pass
+     - match
+     - 14,534 um2
+   * - 25 um
+     - 0.35 um
+     - pass
+     - match
+     - 14,896 um2
+   * - 25 um
+     - 0.37 um
+     - pass
+     - match
+     - 15,040 um2
+   * - 25 um
+     - 0.40 um
+     - pass
+     - match
+     - 15,257 um2
+   * - 25 um
+     - 0.50 um
+     - pass
+     - match
+     - 15,980 um2
+   * - 20 um
+     - 0.30 um
+     - pass
+     - match
+     - 13,448 um2
+   * - 27 um
+     - 0.30 um
+     - pass
+     - match
+     - 14,969 um2
+   * - 30 um
+     - 0.30 um
+     - pass
+     - match
+     - 15,621 um2
+
+The drawn size (w 25 um, l 0.3 um) moved by at most 5 nm and its area from
+14,533 to 14,534 um2. ``signoff run signoff/dial_inpair.toml`` on it passed
+DRC, LVS, its row and both faults. The extraction now lists the devices in
+another order, and the kit's mismatch draws follow that order, so the same
+seeds gave a worst pair offset difference of 2.72 mV instead of 2.51 mV
+(limit 4.2 mV). A copy of the script with its unit gap set to 1.0 um stopped
+with "unit wells 1.0 um apart, under the n-well spacing" and wrote no GDS.
+
 Offset difference and its limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

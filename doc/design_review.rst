@@ -387,6 +387,19 @@ cases below did not hold.
      - The loop bench carries every wire load of ip/dial.spice, the power-down
        nets included, and prints loop_gain_1khz_db.
      - ``loop`` at tt: ``signoff sim`` at tt after the change gave a loop gain at 1 kHz of 55.7 to 58.0 dB and margins of 114.5 and 109.3 degrees. In the ``.ci/run`` on a clean clone of commit 0ab8cab the margin rows read 108.6 and 102.3 degrees at ff_hot (108.7 and 102.4 in the 75bbec3 run).
+   * - S8
+     - layout/dial_inpair.tcl fixed the unit pitch, the dummy offset, the row
+       height and the track heights while the unit's outline followed w and
+       l. Copies at l 0.37 and 0.40 um failed DRC (nwell.2a), and at w 27 um
+       a finger the upper row's inn gate-tap bar shorted inp to inn.
+     - medium
+     - Every column, row, bus and trunk is computed from the generated unit's
+       outline and the n-well spacing, and the script stops with a message
+       where two wells come too close or a gate row meets a track.
+     - ``make inpair-sizes`` at l 0.3, 0.35, 0.37, 0.4 and 0.5 um and at w 20,
+       25, 27 and 30 um a finger: DRC pass and LVS match at every size. The
+       drawn size gave SIGNOFF PASS in ``signoff run
+       signoff/dial_inpair.toml``, area 14,534 um2 against 14,533 um2.
 
 Review of the plan beyond the specification
 -------------------------------------------

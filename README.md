@@ -85,20 +85,21 @@ built yet stands in `signoff/pending`.
 ## Use
 
 On a fresh clone, `make main` runs the channel and `make test` runs the
-project's tests. Every target that simulates draws the input stage's layout
-first if `build/gds/dial_inpair.gds` is missing or older than its script.
+project's tests. Every target that simulates first draws each drawn leaf whose
+GDS in `build/gds/` is missing or older than its script.
 
 | Command | What it does |
 |---|---|
 | `make main` | runs the main bench at the typical corner and prints its figures with their units and the rows' verdicts (about 2 to 3 minutes on one core, said before it starts), the whole output in `build/main.log` |
 | `make test` | runs the project's tests (the model, the netlist rule check, the plot and table scripts, with their cases) |
-| `make layout` | draws dial_inpair in Magic into `build/gds/`, with Magic's output in `build/layout.log` |
+| `make layout` | draws every leaf that has a script `layout/CELL.tcl` in Magic into `build/gds/CELL.gds`, with Magic's output in `build/layout_CELL.log` |
 | `make signoff` | runs the whole sign-off of `signoff/dial.toml` |
 | `make crossings` | runs the short benches at the crossings of supply, temperature, process and passives in `sweeps/crossings.toml` (outside CI) |
 | `make runts` | runs the clock driver's interlock against runts of every width from 3 to 11.95 ns in `sweeps/runts.toml` (outside CI) |
 | `make pd-cases` | runs the power-down cases of `sweeps/powerdown.toml` at the five corners: a pd pulse during an overload and with the clock stopped, and 3 uA on the high range in power-down (outside CI) |
 | `make transfer` | measures the transfer from pair offset difference to ripple (outside CI) |
-| `make layout-image` | remakes `doc/dial_inpair.png` from the built GDS |
+| `make layout-image` | remakes `doc/CELL.png` of every drawn leaf from the built GDS |
+| `make inpair-sizes` | draws copies of dial_inpair at other pair-unit sizes and runs their DRC and LVS (outside CI) |
 | `make datasheet` | runs the curve benches of `sweeps/datasheet.toml` and the model bench at tt and plots the datasheet's typical curves into `doc/` (outside CI) |
 | `make characteristics RUN=...` | types the datasheet's characteristics into `doc/characteristics.rst` from the `build/signoff/` folders of a whole sign-off, naming the run: every row, and the transimpedance, output levels and input offset from the run logs |
 
@@ -123,7 +124,7 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block: the leaf cells dial_bias, dial_inpair, dial_stage2, dial_clkdrv, dial_feedback, dial_filter and dial_clamp, and the levels above dial_ota and dial |
-| `layout/` | the Magic script that draws dial_inpair, and the script that renders its image |
+| `layout/` | one Magic script a drawn leaf, the drawing primitives that they share, and the script that renders a cell's image |
 | `sweeps/` | configurations that CI does not run: the crossings, the runt sweep, the offset transfer and the datasheet curves |
 | `bench/` | plain ngspice testbenches, one for each family of figures, and the shared fixture |
 | `signoff/` | the sign-off configurations of the channel and of the drawn input stage, their locked limits and the pending list |
