@@ -2,6 +2,9 @@
 
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+# every sign-off configuration, the channel's first
+CONFIGS = signoff/dial.toml $(filter-out signoff/dial.toml signoff/%.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
 # the drawn leaves, one Magic script each beside the shared primitives
 LAYOUT_CELLS = $(sort $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
 GDS = $(LAYOUT_CELLS:%=build/gds/%.gds)
@@ -97,5 +100,4 @@ datasheet: layout-image
 characteristics:
 	test -n "$(RUN)" || { echo "give RUN, the run that made build/signoff"; exit 1; }
 	python3 doc/characteristics.py --label "$(RUN)" \
-		--config signoff/dial.toml --run build/signoff/dial \
-		--config signoff/dial_inpair.toml --run build/signoff/dial_inpair
+		$(foreach config,$(CONFIGS),--config $(config) --run build/signoff/$(basename $(notdir $(config))))
