@@ -34,11 +34,4 @@ xoff1 ibias pd_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xoff2 ngate pd_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff3 pbias pd_buf_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire loads
-cw1 ngate vss 10f
-cw2 ntop1 vss 5f
-cw3 ntop2 vss 5f
-cw4 pbias vss 30f
-cw5 ibias vss 10f
-cw6 pd_buf_n vss 5f
 .ends dial_bias

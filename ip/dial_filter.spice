@@ -32,8 +32,4 @@ xgp source pd out vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.
 * out held at vss in power-down, so a converter behind it reads a defined level
 xpd out pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire loads
-cw1 rmid vss 5f
-cw2 vf vss 10f
-cw3 source vss 10f
 .ends dial_filter

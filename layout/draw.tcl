@@ -224,3 +224,50 @@ proc write_cell {cell} {
     puts "layout: build/gds/$cell.gds"
     quit -noprompt
 }
+
+# res_high_po from the kit's generator, nx bars of w by l side by side in
+# one guard ring, centred at cx, cy, bars upright. The ring is tied to
+# metal1 along its top and bottom. The generator keeps each end contact
+# and the ring a fixed distance from the body, so both are placed from the
+# ring's outline, which follows l.
+proc resistor_bars {name cx cy w l {nx 1}} {
+    global dev
+    set size [string map {. p} [format %.2f $w]]
+    set generator sky130::sky130_fd_pr__res_high_po_$size
+    need {[llength [info procs ${generator}_defaults]] == 1} \
+        "res_high_po has no generator for w $w um"
+    set p [${generator}_defaults]
+    dict set p l $l
+    dict set p nx $nx
+    dict set p viagb 100
+    dict set p viagt 100
+    box 0 0 0 0
+    magic::gencell $generator $name {*}$p
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set half_x [expr {($x2 - $x1) / 400.0}]
+    set half_y [expr {($y2 - $y1) / 400.0}]
+    move to [expr {$cx - $half_x}]um [expr {$cy - $half_y}]um
+    select clear
+
+    # the cell's outline reaches 0.265 um past the ring's centre line, and
+    # each end contact's centre sits 1.6475 um inside that line
+    set ring_dy [expr {$half_y - 0.265}]
+    dict set dev $name [dict create cx $cx cy $cy w $w l $l nx $nx \
+        pitch [expr {$w + 0.48}] half_x $half_x half_y $half_y \
+        ring_dy $ring_dy end_dy [expr {$ring_dy - 1.6475}]]
+}
+
+# x of bar k of a resistor, 0 to nx - 1
+proc bar_x {name k} {
+    return [expr {[g $name cx] + ($k - ([g $name nx] - 1) / 2.0) * [g $name pitch]}]
+}
+
+# y of a resistor's end contacts (1 top, -1 bottom) and of its ring's metal1
+proc end_y {name side} {
+    return [expr {[g $name cy] + $side * [g $name end_dy]}]
+}
+
+proc res_ring_y {name side} {
+    return [expr {[g $name cy] + $side * [g $name ring_dy]}]
+}
