@@ -76,38 +76,4 @@ xnandp2 low_en late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd
 xlin low_en_b low_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlip low_en_b low_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-cw1 h1 vss 2f
-cw2 h2 vss 2f
-cw3 h3 vss 2f
-cw4 h4 vss 2f
-cw5 h5 vss 2f
-cw6 h6 vss 2f
-cw7 h7 vss 2f
-cw8 h8 vss 2f
-cw9 h9 vss 2f
-cw10 h10 vss 2f
-cw11 h11 vss 2f
-cw12 h12 vss 2f
-cw13 h13 vss 2f
-cw14 h14 vss 2f
-cw15 h15 vss 2f
-cw16 h16 vss 2f
-cw17 h17 vss 2f
-cw18 h18 vss 2f
-cw19 h19 vss 2f
-cw20 fh vss 5f
-cw21 l1 vss 2f
-cw22 fl vss 5f
-cw23 rng_b vss 2f
-cw24 rng_buf vss 3f
-cw25 slow vss 2f
-cw26 late_b vss 2f
-cw27 late vss 2f
-cw28 nor_mid vss 2f
-cw29 high_en_b vss 3f
-cw30 high_en vss 3f
-cw31 nand_mid vss 2f
-cw32 low_en vss 3f
-cw33 low_en_b vss 3f
 .ends dial_feedback

@@ -271,3 +271,48 @@ proc end_y {name side} {
 proc res_ring_y {name side} {
     return [expr {[g $name cy] + $side * [g $name ring_dy]}]
 }
+
+# Resistor array from the kit's generator, n units of w by l side by side in
+# one guard ring, centred at cx, cy, the ring contacted on its left and right
+# sides. The unit pitch is read from the generated outlines of one and two
+# units. Each unit ends in a metal1 pad whose centre lies 1 um beyond the
+# body, where the generator's 1.985 um from body to end contact puts it.
+proc resistor {type name cx cy w l n} {
+    global dev
+    set p [sky130::sky130_fd_pr__${type}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p viagl 100
+    dict set p viagr 100
+    set widths {}
+    foreach count [list 1 2 $n] cell [list ${name}_probe1 ${name}_probe2 $name] {
+        dict set p nx $count
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__${type} $cell {*}$p
+        select cell $cell
+        lassign [box values] x1 y1 x2 y2
+        lappend widths [expr {($x2 - $x1) / 200.0}]
+        if {$cell ne $name} {
+            delete
+        }
+        select clear
+    }
+    select cell $name
+    set half_x [expr {[lindex $widths 2] / 2.0}]
+    set half_y [expr {($y2 - $y1) / 400.0}]
+    move to [expr {$cx - $half_x}]um [expr {$cy - $half_y}]um
+    select clear
+    dict set dev $name [dict create cx $cx cy $cy w $w l $l nf $n \
+        pitch [expr {[lindex $widths 1] - [lindex $widths 0]}] \
+        half_x $half_x half_y $half_y]
+}
+
+# x of unit k of a resistor array, 0 to n - 1
+proc unit_x {name k} {
+    return [expr {[g $name cx] + ($k - ([g $name nf] - 1) / 2.0) * [g $name pitch]}]
+}
+
+# y of the end pad above (1) or below (-1) the units
+proc pad_y {name side} {
+    return [expr {[g $name cy] + $side * ([g $name l] / 2.0 + 1.0)}]
+}
