@@ -42,8 +42,4 @@ xrz mz vota vss sky130_fd_pr__res_high_po w=0.69 l=15.0
 * leakage lifts dp, and the second stage then draws up to 0.5 mA from vref.
 xsv vota pd vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsd dp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-cw1 mz vss 10f
-cw2 load vss 10f
 .ends dial_stage2

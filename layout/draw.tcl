@@ -92,7 +92,8 @@ proc device {type name cx cy w l nf} {
     if {[string match nfet* $type]} {
         set sides {0 0 100 100}
     } else {
-        set sides {100 100 70 70}
+        set row [ring_row [expr {$nf / 2.0 * ($l + 0.29) + 0.57}]]
+        set sides [list 100 100 $row $row]
     }
     foreach key {viagl viagr viagt viagb} coverage $sides {
         dict set p $key $coverage
@@ -117,6 +118,15 @@ proc device {type name cx cy w l nf} {
     dict set dev $name [dict create cx $cx cy $cy w $w l $l nf $nf \
         pitch $pitch gate_gap $gate_gap ring_in $ring_in \
         half_x $half_x half_y $half_y]
+}
+
+# Top and bottom contact rows of a PMOS ring, in percent of its width
+# (half is the ring's half width on its centre line). 70 suits the larger
+# rings; a small ring gets less, so that a row's metal1 ends 0.2 um clear
+# of the side rows.
+proc ring_row {half} {
+    set fit [expr {int(100 * ($half - 0.175 - 0.2) / ($half - 0.085))}]
+    return [expr {min(70, $fit)}]
 }
 
 # the half outline of a device drawn once, off the drawing, then removed
