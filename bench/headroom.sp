@@ -9,6 +9,13 @@ vdd vdd 0 {vdd}
 vclk clks 0 {phase*vdd}
 isen vref iin dc {iin_dc}
 
+* second-stage unit at the stage's own terminal voltages, driven by copies so
+* that it loads nothing; its vdsat stands for the stage's, because an
+* extracted stage keeps no device names
+ecopy_dp probe_gate 0 xdut.xota.dp 0 1
+ecopy_vota probe_drain 0 xdut.vota 0 1
+xprobe probe_drain probe_gate 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
 .control
 foreach range 1 0
   foreach phase 0 1
@@ -39,7 +46,7 @@ foreach range 1 0
       let ibias_margin = v(vdd) - v(ibias)
       let follower_vsd = v(vdd) - v(out)
       let vota = v(xdut.vota)
-      let stage2_sat = vota - @m.xdut.xota.xstage.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+      let stage2_sat = vota - @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
       let idle_rest = 1e3*abs(idle - v(vref))
       echo "vsg_pair_v = $&vsg_pair"
       echo "switch_mv = $&switch_mv"

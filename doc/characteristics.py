@@ -215,12 +215,16 @@ def cells(values):
     return (f"{number(low[1])} ({low[0]})", typ_text, f"{number(high[1])} ({high[0]})")
 
 
-def source(figure, netlists):
+def source(figure, netlists, drawn):
     if figure.startswith("model."):
         return "model, from block simulations"
     if "layout" in netlists:
         return "extracted layout"
-    return "schematic, dial_inpair extracted"
+    if not drawn:
+        return "schematic"
+    if len(drawn) == 1:
+        return f"schematic, {drawn[0]} extracted"
+    return f"schematic, {len(drawn)} drawn leaves extracted"
 
 
 def verdict(row, found, status, run):
@@ -235,9 +239,15 @@ def verdict(row, found, status, run):
     return {"pass": "met", "fail": "missed"}.get(status[name], status[name])
 
 
+def drawn_cells(loaded):
+    """The leaves that a channel configuration simulates from their layout."""
+    return [cell["name"] for cell in loaded.get("cell", []) if cell.get("layout")]
+
+
 def spec_lines(config, run, corners):
     values = load_values(Path(run) / "spec" / "values.csv")
     status = load_status(Path(run) / "report.json")
+    drawn = drawn_cells(load(config))
     lines = []
     for row in load_rows(config):
         found = values.get(row["name"], [])
@@ -247,17 +257,17 @@ def spec_lines(config, run, corners):
         else:
             low, typ, high = "", "not measured", ""
         lines.append([row["name"], about, low, typ, high, row.get("unit", ""), limit_text(row),
-                      source(row["figure"], {netlist for _, _, netlist in found}),
+                      source(row["figure"], {netlist for _, _, netlist in found}, drawn),
                       verdict(row, found, status, run)])
     return lines, values
 
 
-def bench_source(rows, values, bench):
+def bench_source(rows, values, bench, drawn):
     netlists = {netlist for row in rows if row["figure"].startswith(f"{bench}.")
                 for _, _, netlist in values.get(row["name"], [])}
     if not netlists:
         raise TableError(f"no row of the {bench} bench has a value to name its netlist")
-    return source(f"{bench}.", netlists)
+    return source(f"{bench}.", netlists, drawn)
 
 
 def main_lines(run, corners, origin):
@@ -316,10 +326,11 @@ def table(configs, runs):
         lines, values = spec_lines(config, run, corners)
         spec += lines
         benches = {bench["name"] for bench in loaded["bench"]}
+        drawn = drawn_cells(loaded)
         if "main" in benches:
-            other += main_lines(run, corners, bench_source(loaded["spec"], values, "main"))
+            other += main_lines(run, corners, bench_source(loaded["spec"], values, "main", drawn))
         if "ratio" in benches:
-            other += offset_lines(run, corners, bench_source(loaded["spec"], values, "ratio"))
+            other += offset_lines(run, corners, bench_source(loaded["spec"], values, "ratio", drawn))
     text = list_table(spec_header, spec)
     if other:
         text += [""] + list_table(other_header, other)

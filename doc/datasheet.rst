@@ -162,8 +162,9 @@ samples where the row runs, each with the corner (and sample) that gave it.
 Typ is the value at tt, or the mean of the tt samples for a row with samples.
 The corners are tt at 1.8 V and 27 C, ss at 1.62 V and 0 or 105 C with high
 passives, and ff at 1.98 V and 0 or 105 C with low passives. "Source" says
-where a figure comes from: the channel with the input stage from its Magic
-extraction and the other blocks from their schematics, the input stage's
+where a figure comes from: the channel with its five drawn leaves (dial_inpair,
+dial_stage2, dial_feedback, dial_filter and dial_bias) from their Magic
+extraction and dial_clkdrv and dial_clamp from their schematics, a drawn leaf's
 extracted layout alone, or the model.
 
 The supply current rows include the 10 uA that the fixture's bias source draws
@@ -197,10 +198,10 @@ Checks not run
 
 These checks were not run, and no figure of this datasheet covers them:
 
-- antenna rules, which the DRC of dial_inpair in ``signoff run
-  signoff/dial_inpair.toml`` leaves aside,
-- metal density, for which no rule was checked on dial_inpair,
-- DRC, LVS and extraction of every block but dial_inpair, which are not drawn
+- antenna rules, which the DRC of each drawn leaf in ``signoff run
+  signoff/CELL.toml`` leaves aside,
+- metal density, for which no rule was checked on any drawn leaf,
+- DRC, LVS and extraction of dial_clkdrv and dial_clamp, which are not drawn
   yet and are simulated from their schematics with estimated wire loads,
 - a periodic noise analysis of the clocked channel, which ngspice lacks,
 - a settling time after power-up on its own (see Power-up).
@@ -438,14 +439,63 @@ plot names its run in its footnote.
 Layout
 ------
 
-dial_inpair is drawn by ``layout/dial_inpair.tcl`` in Magic with the PDK's
-device generators (14,533 um2). Each pair device is two units of 8 fingers of
-w 25 um and l 0.3 um. The eight units sit in a two-row common centroid with
-dummies at the row ends, all in one orientation, and each pair's n-well is one
-net joined in metal. The tail and the steering switches sit on the axis of
-symmetry. The layout is DRC clean and matches its schematic in LVS
-(``signoff run signoff/dial_inpair.toml``). The other blocks are not drawn yet.
+Five leaves are drawn, each by its own script ``layout/CELL.tcl`` in Magic with
+the PDK's device generators, and each is DRC clean and matches its schematic
+in LVS (``signoff run signoff/CELL.toml``). The channel's rows are simulated
+with all five extracted (capacitance only). dial_clkdrv and dial_clamp are not
+drawn yet and are simulated from their schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Matching and placement
+   * - dial_inpair
+     - 14,534 um2
+     - each pair device two units of 8 fingers of w 25 um and l 0.3 um, the
+       eight units in a two-row common centroid with dummies at the row ends,
+       one orientation, each pair's n-well one net joined in metal, the tail and
+       steering switches on the axis
+   * - dial_stage2
+     - 24,604 um2
+     - mirror load interdigitated A B B A with a dummy at each end, the second
+       stage and its load in unit rows, Cc in four MIM units of 61 um with the
+       nulling resistor beside them
+   * - dial_feedback
+     - 18,526 um2
+     - the 22 rf units in one array of 24 with a dummy at each end and the two
+       rf_low units at its centre, cf beside, the force and sense gates over the
+       branch nodes
+   * - dial_filter
+     - 16,327 um2
+     - the follower in one n-well on out, the source units in one row in two
+       rings, c_filt beside, the power-down switch and pull-down
+   * - dial_bias
+     - 15,622 um2
+     - the mirror units A B B A with the cascodes beside them, the cascode
+       resistor, the pbias decoupling and the power-down switches
+
+The kit's mismatch models depend on W·L alone, so no figure of this datasheet
+sees a centroid, an interdigitation or a dummy. Each image is made by ``make
+layout-image``, with a scale bar under the cell.
 
 .. figure:: dial_inpair.png
 
-   dial_inpair, from ``make layout-image``, with a scale bar under the cell.
+   dial_inpair
+
+.. figure:: dial_stage2.png
+
+   dial_stage2
+
+.. figure:: dial_feedback.png
+
+   dial_feedback
+
+.. figure:: dial_filter.png
+
+   dial_filter
+
+.. figure:: dial_bias.png
+
+   dial_bias

@@ -889,6 +889,394 @@ A second version took the transfer as the ripple's rise from 0 to 2 mV of offset
 the handover glitch at that size, which understates the gain, so the slope between
 4 and 8 mV is used.
 
+Second stage layout
+-------------------
+
+dial_stage2 is drawn by ``layout/dial_stage2.tcl`` with the kit's device
+generators and extracted with capacitance only. The block measures 198.0 um by
+124.3 um (24,604 um2, ``dial_stage2.area_um2``), and the Miller capacitor's
+array takes 124.3 um a side of it. ``signoff run signoff/dial_stage2.toml``
+passes DRC in KLayout's deck and in Magic's full rules, matches in LVS, and
+meets both of its rows at every corner.
+
+.. image:: dial_stage2.png
+   :width: 300px
+
+Placement and matching
+~~~~~~~~~~~~~~~~~~~~~~
+
+The mirror load is one row of six units of nfet_01v8_lvt (2 fingers of w 12 um,
+l 4 um). A dummy sits at each end, and the diode and output units are
+interdigitated in the order A B B A about the axis, so a linear gradient leaves
+the mirror balanced. The outer strips of a unit are sources, so each drain strip
+is shared by two fingers. The second stage (8 fingers of w 25 um, l 0.5 um) and
+its lvt PMOS load (8 fingers of w 20 um, l 1 um, one schematic unit a finger)
+sit on the axis in rows of their own, with the power-down switches beside them.
+The Miller capacitor is four MIM units of 61 um a side in two rows, the top
+plates joined on metal4 and the bottom plates on one metal3 sheet, with the
+nulling resistor beside the array. The dp capacitor (31.5 um a side) sits above
+the load. LVS merges the four units into the schematic's single 122 um device
+(14,884 um2 of plate in both). The four units carry about 0.09 pF more
+perimeter capacitance at tt, which only the extraction holds.
+
+The simulated mismatch depends on W·L alone. It does not see the
+interdigitation, the dummies or the unit rows, so the block's rows are chosen
+for what the drawing can move, which is capacitance.
+
+Rows
+~~~~
+
+The testbench (``stage2_gbw``) drives dp and dn from an ideal 0.18 mS
+transconductor in place of the input pair, with 6 pF on vota (cf in series with
+the summing node, and the filter input and clamp sense) and the input stage's
+drain capacitance extracted at tt (0.31 pF from each of dp and dn to ground,
+72 fF between them). It holds vota at the channel's 0.45 V through a servo that
+acts at dc only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - stage2_gain_bandwidth
+     - gain times frequency at 100 kHz
+     - 0.8 to 1.5 MHz, the OTA gain-bandwidth budget
+   * - stage2_phase_margin
+     - 180 degrees plus the phase of vota where the gain is 2, the crossover at
+       a feedback factor of 0.5
+     - at least 71.6 degrees, which a second pole at three times the crossover
+       leaves
+
+The first row is set by Cc and the wiring across it. The second is moved by the
+dp capacitor, the wiring on dp and vota, and rz. The gain is taken at 100 kHz
+rather than at unity, because the zero of rz and Cc flattens the gain between
+1 and 2 above about 1 MHz, and the unity-gain point then fell anywhere from 2 to
+9 MHz with the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain-bandwidth, extracted (MHz)
+     - Gain-bandwidth, schematic (MHz)
+     - Phase margin, extracted (deg)
+     - Crossover, extracted (MHz)
+   * - tt
+     - 0.900
+     - 0.941
+     - 116.1
+     - 0.522
+   * - ss_cold
+     - 0.812
+     - 0.845
+     - 121.4
+     - 0.497
+   * - ss_hot
+     - 0.809
+     - 0.843
+     - 119.9
+     - 0.493
+   * - ff_cold
+     - 1.007
+     - 1.057
+     - 111.4
+     - 0.558
+   * - ff_hot
+     - 1.004
+     - 1.053
+     - 109.6
+     - 0.553
+
+The extraction holds 1.287 pF from dp to mz, which equals Magic's
+metal4-over-metal3 area capacitance over the plates (84.03 aF/um2 times
+14,884 um2). The MIM's top plate lies between those metals and would shield
+them, so this probably counts about 4.3% of Cc twice. No other extractor was
+run to settle it. The rows are held with it, and the gain-bandwidth at ss_hot
+is then 1.1% above its limit. With the pair's own gm1 at ss_cold (0.163 mS)
+instead of the bench's 0.18 mS, the OTA's gain-bandwidth would be about
+0.73 MHz. That figure is an estimate and was not simulated. The channel's loop
+rows, which see the real pair, hold their phase margins with the crossover at
+525 to 542 kHz at tt.
+
+Failures met
+~~~~~~~~~~~~
+
+The first drawing failed LVS because the schematic still held its wire loads,
+which were then removed. It also failed DRC in two places. The top and bottom
+contact rows of the small PMOS ring (one finger, l 0.25 um) ended 0.135 um from
+its side rows (m1.2), so ``layout/draw.tcl`` now shortens those rows on a small
+ring (an XOR of dial_inpair against the former script's output was empty). The
+second stage's gate stub and the mirror's dp stub put two via2 0.32 um apart on
+the dp track (m3.4), so the gate now drops to dp on the mirror's own stub. The
+script stops where that stub leaves the gate row. Redrawn with gate_p at
+l 0.15 um, the load at 6 fingers, the mirror at l 3 um and the stage at w 20 um,
+the script drew DRC-clean layouts, and with the mirror at w 10 um and l 5 um it
+stopped with its message.
+
+The channel's ``headroom`` bench took the second stage's vdsat from
+``@m.xdut.xota.xstage.xm2a``, and the ``model`` bench's OTA deck took the tail
+current from the mirror devices xl1 and xl2. The extraction keeps no device
+names (its devices are X0 to X27, one a finger), so both failed with the drawn
+stage. Each now simulates a copy of the device at the stage's own terminal
+voltages, driven by voltage-controlled sources so that it loads nothing, and
+reads the copy. On the schematic stage the copy gave the same stage2_sat_v as
+the device it stands for (0.10226 to 0.4053 V at tt).
+
+With the drawn stage in the channel at tt the loop's crossover fell from 533 to
+549 kHz to 511 to 529 kHz, the gain error went from 0.862% to 0.839%, the
+supply rejection moved by at most 0.22 dB, and the headroom figures agreed to
+four digits (``signoff sim`` of a copy of the channel's configuration with only
+the stage drawn, against the schematic stage without its wire loads).
+
+Feedback network layout
+-----------------------
+
+dial_feedback is drawn by ``layout/dial_feedback.tcl`` with the kit's generators
+and extracted with capacitance only. The block measures 18,526 um2
+(``dial_feedback.area_um2``). ``signoff run signoff/dial_feedback.toml`` passes
+DRC in KLayout's deck and in Magic's full rules, matches in LVS, meets its three
+rows at every corner and catches its planted fault.
+
+.. image:: dial_feedback.png
+   :width: 200px
+
+Resistor array
+~~~~~~~~~~~~~~
+
+Every unit of rf_high and rf_low is res_high_po of w 0.69 um and l 105.05 um
+(50 kohm, 72 um2). The 22 units and two dummies come from one generator call,
+in one row of 24 inside one guard ring, with the same orientation and
+surroundings. Units 1 to 10 and 13 to 22 form rf_high, units 11 and 12 form
+rf_low, and units 0 and 23 are dummies with both pads strapped to vss. Both
+ranges share the centre of the array, so a linear gradient moves rf_high and
+rf_low alike and leaves their ratio. Neighbouring units are joined by metal1
+bridges on alternate ends. cf (cap_mim_m3_1, 77.31 um square) is placed beside
+the array, and the force and sense gates of fl and fh stand over the array's
+centre on either side of the fh riser, with the range decoder in the same row.
+
+The kit's mismatch model of res_high_po depends on W·L alone. The simulated
+ratio therefore sees the unit size and count, never the placement, the common
+centroid or the dummies.
+
+Rows
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - network_pole_high
+     - -3 dB frequency of vsense per unit current into inn, high range
+     - 8.1 to 17.7 kHz
+   * - network_pole_low
+     - the same, low range
+     - 88.5 to 177 kHz
+   * - rf_ratio
+     - rf_high over rf_low, 30 samples at each corner
+     - 9.92 to 10.08
+
+The pole rows (``feedback_pole``) hold inn with an ideal amplifier of gain 1e6
+from inn to vota, so that only rf, cf and the extracted capacitance of the
+network set the pole. This is the part of the channel's bandwidth that the
+drawing can move. The lower limits are the poles that, in series with the
+filter pole at the slow corners (340 kHz raised by 33% to 256 kHz), still give
+bandwidth_high its 8 kHz and bandwidth_low its 80 kHz (8.01 and 88.3 kHz). The
+upper limits are the budget's typical poles, 13.3 and 133 kHz, raised by the
+same 33% that the passives move. In a copy of the block with cf 10% smaller
+the high range read 18.5 kHz at ff_cold, and with cf 11% larger the low range
+read 86.4 kHz at ss_hot, so both rows fail when the feedback capacitance is
+about 6% too small or 9% too large. LVS also holds cf's size, so what only
+these rows see is the capacitance of the wiring and of the array.
+
+The ratio row (``feedback_ratio``) takes both branch resistances from operating
+points at 30% of each range's full scale, read from inn to vsense through the
+sense gate, which carries no current. range_ratio allows 1% about 10, and loop
+gain and leakage take up to 0.2%, so the network keeps 0.8%, more than three
+times the budget's unit mismatch sigma of 0.25% on the ratio.
+
+.. list-table:: Extracted block, ``signoff run signoff/dial_feedback.toml``
+   :header-rows: 1
+
+   * - Corner
+     - Pole, high range (kHz)
+     - Pole, low range (kHz)
+     - rf_ratio, least / greatest of 30
+     - rf_ratio sigma
+   * - tt
+     - 12.710
+     - 126.10
+     - 9.9619 / 10.0391
+     - 0.0182
+   * - ss_cold
+     - 10.323
+     - 102.16
+     - 9.9618 / 10.0391
+     - 0.0182
+   * - ss_hot
+     - 9.737
+     - 96.24
+     - 9.9625 / 10.0388
+     - 0.0181
+   * - ff_cold
+     - 16.651
+     - 165.44
+     - 9.9614 / 10.0393
+     - 0.0183
+   * - ff_hot
+     - 15.705
+     - 155.88
+     - 9.9621 / 10.0390
+     - 0.0182
+
+The sigma of the ratio is 0.18%, inside the budget's 0.25%. The run took 1.27
+CPU-minutes and 43 s of wall time on two cores.
+
+On the schematic the poles are 13.25 and 131.5 kHz at tt. The extraction adds
+0.506 pF from inn to vota, which is Magic's metal4-over-metal3 value
+(84 aF/um2) across the 5,977 um2 of cf. The MIM's top plate lies between the
+two metals, so this coupling is probably counted on top of the MIM's own
+capacitance. No other extractor was run to settle it, and the rows keep the
+extraction as it is, which errs towards a lower pole by about 4%.
+
+Failures met
+~~~~~~~~~~~~
+
+The first ratio bench stopped with an ngspice error, because each operating
+point opens a new plot and the high range's result was gone when the ratio was
+taken. The high range's value is now held in a variable.
+
+LVS compares the merged series length of each branch, so a unit bypassed by a
+strap or drawn at another length is refused there: a strap across unit 5 gave
+2101 um against the schematic's 1995.9 um. The planted fault
+(``tests/faults/feedback_dummy_strap_on_unit.patch``) draws the right-hand
+dummy's strap on unit 22 instead of unit 23, which leaves rf_high with 19 units
+and the dummy with an open pad, and LVS catches it. No layout slip can be aimed
+at rf_ratio, because the mismatch does not see placement.
+
+The channel's planted fault on the sense gate (the nmos of the high range's
+sense gate on fl instead of fh) was a patch of the schematic. With the block
+extracted in ``signoff/dial.toml`` a schematic patch no longer reaches the
+simulation, so the same slip is now a patch of ``layout/dial_feedback.tcl``,
+drawn again by ``make layout``. It takes rf_high to 0.175 kohm at tt.
+
+Filter layout
+-------------
+
+dial_filter is drawn by ``layout/dial_filter.tcl`` in one row on a common foot:
+r_filt as two bars of res_high_po in one guard ring, the follower's current
+source in two groups, the follower, the power-down switch above the pull-down,
+and c_filt (48.3 um square) beside them, with the buses below the row. The
+block measures 16,327 um2 (``dial_filter.area_um2``). ``signoff run
+signoff/dial_filter.toml`` passes DRC in KLayout's deck and in Magic's full
+rules, matches in LVS and meets both rows at every corner.
+
+.. image:: dial_filter.png
+   :width: 200px
+
+The follower's four units of w 50 um and l 2 um are four fingers of one device
+in one n-well, which is its body and is strapped to out. The source's eight
+units of w 80 um and l 4 um are two groups of four fingers in one row. One
+ring around all eight fingers would leave p-diffusion more than 15 um from an
+n-tap (LU.3), so each group has its own ring, and the script stops where a
+group would be too wide for that rule. vf runs between the vss and vsense buses,
+away from vdd, because capacitance from vf to vdd would pass supply ripple to
+the follower's gate.
+
+The rows are on one bench (``dial_filter_ac``) with out loaded by 2 pF and
+pbias from a diode of four lvt units at 10 uA, as in the channel. The filter
+pole is the -3 dB frequency from vsense to out. Its lower limit, 230 kHz, lies
+10% under the 256 kHz that the budget gives at ss_hot, which would cost the low
+range about 1.5 kHz of its bandwidth margin there. Above 452 kHz (the budget's
+340 kHz with the passives 33% low) c_filt or its wiring would be missing and
+the clock-rate ripple at ff_cold would grow. The follower's supply rejection
+is out over vdd at 100 kHz with vsense held, against the follower's 40 dB
+budget. The capacitance of vf and source to vdd enters both rows.
+
+.. list-table:: ``signoff run signoff/dial_filter.toml``, extracted
+   :header-rows: 1
+
+   * - Corner
+     - Filter pole (kHz)
+     - Follower supply rejection (dB)
+   * - tt
+     - 321.9
+     - 48.1
+   * - ss_cold
+     - 261.1
+     - 46.3
+   * - ss_hot
+     - 246.4
+     - 47.6
+   * - ff_cold
+     - 422.2
+     - 48.4
+   * - ff_hot
+     - 398.5
+     - 49.2
+
+The schematic with its former wire loads (10 fF on vf, 10 fF on source, 5 fF on
+rmid) gave 337.5 kHz and 48.3 dB at tt and 257.1 kHz at ss_hot on the same
+bench, so the drawing lowers the pole by 4.6%. The run took 13 CPU-seconds.
+
+Bias layout
+-----------
+
+dial_bias is drawn by ``layout/dial_bias.tcl`` in one row: the cascode resistor,
+the two mirror devices, the cascodes beside them, the power-down buffer and
+switches in one column, the pbias diode and the 5 pF decoupling of pbias to vdd.
+The block measures 15,622 um2 (``dial_bias.area_um2``). ``signoff run
+signoff/dial_bias.toml`` passes DRC in both decks, matches in LVS and meets its
+row at every corner.
+
+.. image:: dial_bias.png
+   :width: 200px
+
+Each mirror device (w 64 um, l 16 um) is two units of w 32 um, in the order a b
+b a, so the input and output devices share a centroid along the row. Every
+unit is one finger with its source strip on the left, so all four have the
+same orientation. The cascodes stand beside the mirror, the input cascode below
+the output one, and the diode's four fingers have their outer strips on vdd.
+
+The row is pbias's own supply rejection, vdd over the source-gate voltage of an
+lvt unit fed from pbias at 100 kHz, with 10 uA into ibias (``dial_bias_psrr``).
+At 100 kHz the diode's conductance holds pbias to vdd against the cascode's
+output conductance and the capacitance of pbias to vss, and the decoupling to
+vdd adds nothing there, because with the diode's conductance it forms a pole
+of a few MHz. The
+drawing therefore moves the figure through the wiring of pbias: a schematic
+copy with 1 pF from pbias to vss gave 47.9 dB at tt, and one without the
+decoupling gave the same 63.8 dB as with it. The limit, 50 dB, keeps pbias's
+share of the follower's 40 dB budget under a third.
+
+The extracted block gave 61.8 dB (ff_hot) to 63.6 dB (ss_cold), against 63.6
+and 62.3 dB on the schematic with its former wire loads at tt and ff_hot. The
+run took 12 CPU-seconds.
+
+The first drawing failed metal2 spacing (m2.2) at the two switches of w 1 um.
+On a single finger the upper strip's via bar came within 0.095 um of the gate
+tap's bar. Both strip bars are now as narrow as their vias (0.26 um), which
+leaves 0.165 um at w 1 um. Moving the upper strip's via below the centre
+instead brought the two strips' bars too close on every single-finger switch
+(m1.2 and m2.2).
+
+The kit's mismatch depends on W·L alone, so no simulated figure of these two
+blocks sees the interdigitation, the common centroid or the shared wells.
+
+Channel with five drawn leaves
+------------------------------
+
+``signoff/dial.toml`` simulates dial_inpair, dial_stage2, dial_feedback,
+dial_filter and dial_bias from their extractions, and dial_clkdrv and dial_clamp
+from their schematics with estimated wire loads. At tt (``signoff sim
+signoff/dial.toml bandwidth loop headroom model --corner tt``) the bandwidths
+were 12.82 kHz and 115.3 kHz, against 13.38 kHz and 120.8 kHz with only the
+input stage drawn, and the loop's crossover 525 to 542 kHz. Most of the loss is
+the extracted coupling across cf (see Feedback network layout) and the filter's
+lower pole. The model's noise agreed with the channel's within 0.07 dB.
+
 Idle-pair leakage at fs and 105 C
 ---------------------------------
 

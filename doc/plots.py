@@ -117,10 +117,10 @@ def _columns(path, names, rows, span):
 
 
 def load_config(path, root=ROOT, seen=None):
-    """Benches, corners, library cells and spec rows of a configuration, the
-    files it includes first."""
+    """Benches, corners, library cells, drawn cells and spec rows of a
+    configuration, the files it includes first."""
     seen = set() if seen is None else seen
-    config = {"bench": [], "corner": [], "cells": [], "spec": []}
+    config = {"bench": [], "corner": [], "cells": [], "cell": [], "spec": []}
     name = Path(path)
     if name in seen:
         return config
@@ -135,7 +135,7 @@ def load_config(path, root=ROOT, seen=None):
     for item in [include] if isinstance(include, str) else include:
         for key, entries in load_config(item, root, seen).items():
             config[key].extend(entries)
-    for key in ("bench", "corner", "spec"):
+    for key in ("bench", "corner", "cell", "spec"):
         config[key].extend(data.get(key, []))
     config["cells"].extend(data.get("library", {}).get("cells", []))
     return config

@@ -155,3 +155,20 @@ def test_row_without_status_fails(tmp_path):
     (tmp_path / "report.json").write_text('{"checks": {"spec": {"items": []}}}')
     with pytest.raises(TableError, match="no status for row gain_error"):
         characteristics.table([CASES / "config.toml"], [tmp_path])
+
+
+def test_source_names_one_drawn_leaf_and_counts_several():
+    assert characteristics.source("main.gain", {"schematic"}, ["dial_inpair"]) == \
+        "schematic, dial_inpair extracted"
+    assert characteristics.source("main.gain", {"schematic"}, ["dial_inpair", "dial_bias"]) == \
+        "schematic, 2 drawn leaves extracted"
+    assert characteristics.source("main.gain", {"schematic"}, []) == "schematic"
+    assert characteristics.source("main.gain", {"layout"}, ["dial_inpair"]) == "extracted layout"
+    assert characteristics.source("model.noise", {"schematic"}, ["dial_inpair"]) == \
+        "model, from block simulations"
+
+
+def test_drawn_cells_skip_a_cell_without_layout():
+    loaded = {"cell": [{"name": "dial_inpair", "layout": "build/gds/dial_inpair.gds"},
+                       {"name": "dial_clamp"}]}
+    assert characteristics.drawn_cells(loaded) == ["dial_inpair"]

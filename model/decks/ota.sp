@@ -17,6 +17,14 @@ vdrive drive 0 dc 0.45 ac 0
 * the feedback network's capacitance as the load
 cl vota 0 {c_load}
 
+* mirror load at its own terminal voltages, driven by copies so that it loads
+* nothing; its current is the tail's, because an extracted stage keeps no
+* device names
+ecopy_dn probe_dn 0 xota.dn 0 1
+ecopy_dp probe_dp 0 xota.dp 0 1
+xdiode_copy probe_dn probe_dn 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmirror_copy probe_dp probe_dn 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
 * phase levels follow vdd as the clock driver's rails do
 brst_a rst_a 0 v = ({phase})*v(vdd)
 brst_b rst_b 0 v = ({1-phase})*v(vdd)
@@ -37,7 +45,7 @@ foreach phase 0 1
   reset
   op
   let offset = v(inn) - v(inp)
-  let i_tail = @m.xota.xstage.xl1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xota.xstage.xl2.msky130_fd_pr__nfet_01v8_lvt[id]
+  let i_tail = @m.xdiode_copy.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xmirror_copy.msky130_fd_pr__nfet_01v8_lvt[id]
   if $phase = 0
     let v_switch = v(xota.xin.tail) - v(xota.xin.csa)
   else

@@ -1,5 +1,9 @@
 include = "tests/cases/characteristics/limits.toml"
 
+[[cell]]
+name = "dial_inpair"
+layout = "build/gds/dial_inpair.gds"
+
 [[bench]]
 name = "main"
 deck = "bench/main.sp"

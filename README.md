@@ -75,12 +75,33 @@ clamp's leakage into inn 2.36 pA at ff_hot (at most 300 pA), noise at most 20 pA
 least 40 dB as design margins, and the phase sequence with 10 mismatch samples
 at ss_cold and ff_cold (td from 3.24 to 9.85 ns against 3 to 10 ns, and no
 overlap of a reset with its steering switch at ss_cold, ss_hot and ff_cold).
-`signoff run signoff/dial_inpair.toml` judges the drawn input stage alone: zero
-DRC errors, an LVS match, and the pair offset difference within 4.2 mV over 30
-samples at each corner. Both of its planted faults are caught (a pair unit on
-the wrong well by LVS, a pair unit at another length by the offset row), and
-so is the channel's (a sense gate on the wrong branch, by rf_high). What is not
-built yet stands in `signoff/pending`.
+Each drawn leaf is also judged alone by its own configuration (see Layout):
+zero DRC errors, an LVS match and its own rows at each corner. The planted
+faults are caught: a pair unit on the wrong well (LVS) and a pair unit at
+another length (pair_offset_difference) in dial_inpair, a dummy's strap drawn
+on an rf_high unit (LVS) in dial_feedback, and in the channel a sense gate drawn
+on the wrong branch (rf_high). What is not built yet stands in
+`signoff/pending`.
+
+## Layout
+
+Five leaves are drawn, each by a short Magic script with the PDK's device
+generators, extracted with capacitance only and simulated from that extraction
+in every bench of `signoff/dial.toml`. Areas are the configurations'
+`CELL.area_um2` figures.
+
+| Block | Area | Matching | Its own rows (`signoff/CELL.toml`) | Image |
+|---|---|---|---|---|
+| dial_inpair | 14,534 um2 | pair units in a two-row common centroid with dummies, one orientation | pair_offset_difference, 30 samples | [doc/dial_inpair.png](doc/dial_inpair.png) |
+| dial_stage2 | 24,604 um2 | mirror load interdigitated A B B A with dummies, Cc in four MIM units with rz beside them | stage2_gain_bandwidth, stage2_phase_margin | [doc/dial_stage2.png](doc/dial_stage2.png) |
+| dial_feedback | 18,526 um2 | 22 rf units in one array with a dummy at each end and rf_low at the centre | network_pole_high, network_pole_low, rf_ratio (30 samples) | [doc/dial_feedback.png](doc/dial_feedback.png) |
+| dial_filter | 16,327 um2 | follower in one n-well on out, source units in one row, c_filt beside | filter_pole, follower_psrr | [doc/dial_filter.png](doc/dial_filter.png) |
+| dial_bias | 15,622 um2 | mirror units A B B A with the cascodes beside them | pbias_psrr | [doc/dial_bias.png](doc/dial_bias.png) |
+
+dial_clkdrv and dial_clamp are not drawn yet. They are simulated from their
+schematics with estimated wire loads, and both stand in `signoff/pending`. The
+kit's mismatch models depend on W·L alone, so no simulated figure sees a
+centroid, an interdigitation or a dummy.
 
 ## Use
 
@@ -127,8 +148,8 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 | `layout/` | one Magic script a drawn leaf, the drawing primitives that they share, and the script that renders a cell's image |
 | `sweeps/` | configurations that CI does not run: the crossings, the runt sweep, the offset transfer and the datasheet curves |
 | `bench/` | plain ngspice testbenches, one for each family of figures, and the shared fixture |
-| `signoff/` | the sign-off configurations of the channel and of the drawn input stage, their locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the channel and of each drawn leaf, their locked limits and the pending list |
 | `model/` | the channel's small-signal and noise model, its command bench and the block decks that the bench runs |
 | `tools/` | the netlist rule check, and the script that prints a run's figures with their units |
 | `tests/` | tests of the model and the scripts, with their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet with its generated table and plots and their scripts, the design review table, the design notes and the layout image |
+| `doc/` | the datasheet with its generated table and plots and their scripts, the design review table, the design notes and one image a drawn leaf |
