@@ -231,16 +231,7 @@ set x [expr {$cx + [g diode half_x] + $gap}]
 set cap_x [expr {$x + $cap_side / 2.0}]
 set cap_y [expr {$cap_side / 2.0 + 0.5}]
 set right [expr {$cap_x + $cap_side / 2.0 + 0.14}]
-mim $cap_x $cap_y $cap_side $cap_side
-set plate_bottom [expr {$cap_y - $cap_side / 2.0}]
-set bottom_x [expr {$cap_x - $cap_side / 4.0}]
-vbar metal3 $bottom_x [expr {$plate_bottom + 0.1}] [bus pbias]
-via2 $bottom_x [bus pbias]
-set top_x [expr {$cap_x + $cap_side / 4.0}]
-vbar metal4 $top_x [expr {$plate_bottom + 1.0}] [bus vdd]
-patch metal3 $top_x [bus vdd] 0.6 0.6
-via3 $top_x [bus vdd]
-via2 $top_x [bus vdd]
+lassign [mim_down $cap_x $cap_y $cap_side [bus pbias] [bus vdd]] bottom_x top_x
 
 tracks
 

@@ -173,21 +173,12 @@ via2 [dict get $column pd] [gate_tap pulldown 1 [dict get $column pd]]
 
 # c_filt: bottom plate on vss, top plate on vf
 
-mim $cap_x $cap_y $cap_side $cap_side
-set plate_bottom [expr {$cap_y - $cap_side / 2.0}]
-set x [expr {$cap_x - $cap_side / 4.0}]
-vbar metal3 $x [expr {$plate_bottom + 0.1}] [bus vss]
-via2 $x [bus vss]
-set x [expr {$cap_x + $cap_side / 4.0}]
-vbar metal4 $x [expr {$plate_bottom + 1.0}] [bus vf]
-patch metal3 $x [bus vf] 0.6 0.6
-via3 $x [bus vf]
-via2 $x [bus vf]
+lassign [mim_down $cap_x $cap_y $cap_side [bus vss] [bus vf]] vss_drop vf_drop
 
 # buses; the port buses run to the left edge
 
 foreach net {out source vss vf} reach [list [dict get $column out] [dict get $column source] \
-        [expr {$cap_x - $cap_side / 4.0}] [expr {$cap_x + $cap_side / 4.0}]] {
+        $vss_drop $vf_drop] {
     set from [expr {$net in {out vss} ? $left : [bar_x r_filt 1] - 0.2}]
     if {$net eq "source"} {
         set from [expr {[pad $first 1] - 0.2}]

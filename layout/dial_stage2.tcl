@@ -237,18 +237,12 @@ foreach y [list $vss_y $vss1_y $vss2_y] {
 set p [sky130::sky130_fd_pr__res_high_po_0p69_defaults]
 dict set p l $rz_length
 dict set p guard 0
-box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 rz {*}$p
-select cell rz
-lassign [box values] x1 y1 x2 y2
-set rz_hx [expr {($x2 - $x1) / 400.0}]
-set rz_hy [expr {($y2 - $y1) / 400.0}]
+lassign [generate sky130::sky130_fd_pr__res_high_po_0p69 rz $p] rz_hx rz_hy
 # the contact heads are 2.16 um long; their centres sit 1.08 um inside the ends
 set rz_end [expr {$rz_hy - 1.08}]
 set rz_x [expr {$dp_trunk_x + 1.5 + $rz_hx}]
 set rz_y [expr {$vota_y + $rz_end}]
-move to [expr {$rz_x - $rz_hx}]um [expr {$rz_y - $rz_hy}]um
-select clear
+centre rz $rz_x $rz_y $rz_hx $rz_hy
 set mz_y [expr {$rz_y + $rz_end}]
 hbar metal2 $vota_y $x_left [expr {$rz_x + 0.2}] 0.5
 via1 $rz_x $vota_y

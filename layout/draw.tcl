@@ -74,6 +74,39 @@ proc mim {cx cy w l} {
     rect metal4 [expr {$cx - $hw}] [expr {$cy - $hl}] [expr {$cx + $hw}] [expr {$cy + $hl}]
 }
 
+# a square MIM centred at cx, cy, its bottom plate (metal3) taken down to the
+# metal2 bus at bottom_y and its top plate (metal4) to the bus at top_y; the
+# x of both drops is returned
+proc mim_down {cx cy side bottom_y top_y} {
+    mim $cx $cy $side $side
+    set plate_bottom [expr {$cy - $side / 2.0}]
+    set bottom_x [expr {$cx - $side / 4.0}]
+    vbar metal3 $bottom_x [expr {$plate_bottom + 0.1}] $bottom_y
+    via2 $bottom_x $bottom_y
+    set top_x [expr {$cx + $side / 4.0}]
+    vbar metal4 $top_x [expr {$plate_bottom + 1.0}] $top_y
+    patch metal3 $top_x $top_y 0.6 0.6
+    via3 $top_x $top_y
+    via2 $top_x $top_y
+    return [list $bottom_x $top_x]
+}
+
+# a cell from the kit's generator at the origin; its half outline is returned
+proc generate {generator name params} {
+    box 0 0 0 0
+    magic::gencell $generator $name {*}$params
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    return [list [expr {($x2 - $x1) / 400.0}] [expr {($y2 - $y1) / 400.0}]]
+}
+
+proc centre {name cx cy half_x half_y} {
+    select cell $name
+    move to [expr {$cx - $half_x}]um [expr {$cy - $half_y}]um
+    select clear
+}
+
 # MOSFET from the kit's generator, centred at cx, cy.
 # The generator draws fingers at a pitch of l + 0.29 um, source and drain
 # strips in metal1 over the diffusion, a gate contact row above and below
@@ -98,14 +131,8 @@ proc device {type name cx cy w l nf} {
     foreach key {viagl viagr viagt viagb} coverage $sides {
         dict set p $key $coverage
     }
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type} $name {*}$p
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set half_x [expr {($x2 - $x1) / 400.0}]
-    set half_y [expr {($y2 - $y1) / 400.0}]
-    move to [expr {$cx - $half_x}]um [expr {$cy - $half_y}]um
-    select clear
+    lassign [generate sky130::sky130_fd_pr__${type} $name $p] half_x half_y
+    centre $name $cx $cy $half_x $half_y
 
     set pitch [expr {$l + 0.29}]
     if {[string match nfet* $type]} {
@@ -251,14 +278,8 @@ proc resistor_bars {name cx cy w l {nx 1}} {
     dict set p nx $nx
     dict set p viagb 100
     dict set p viagt 100
-    box 0 0 0 0
-    magic::gencell $generator $name {*}$p
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set half_x [expr {($x2 - $x1) / 400.0}]
-    set half_y [expr {($y2 - $y1) / 400.0}]
-    move to [expr {$cx - $half_x}]um [expr {$cy - $half_y}]um
-    select clear
+    lassign [generate $generator $name $p] half_x half_y
+    centre $name $cx $cy $half_x $half_y
 
     # the cell's outline reaches 0.265 um past the ring's centre line, and
     # each end contact's centre sits 1.6475 um inside that line
