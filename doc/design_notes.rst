@@ -341,6 +341,19 @@ tests and comment lines after 0ab8cab, ended with "every step passed" in 858 s
 (14.3 min) of wall time and 102.6 CPU-minutes (6047 s user, 107 s system), both
 configurations at SIGNOFF PASS.
 
+With dial_stage2, dial_feedback, dial_filter and dial_bias drawn and extracted
+in the channel, and a configuration of its own for each, ``.ci/run`` on a clean
+clone of commit d529b58 with ../shared beside it and an empty HOME ended with
+"every step passed" in 1065 s (17.7 min) of wall time and 122.0 CPU-minutes
+(7199 s user, 122 s system, ``/usr/bin/time -v``) on 8 cores. All six
+configurations gave SIGNOFF PASS. The spec check of signoff/dial.toml took
+941 s, and each new configuration took well under its 3 CPU-minutes
+(dial_feedback, the dearest with its 30 samples, 1.3 CPU-minutes when timed
+alone on two cores). Of the 19 CPU-minutes more than the 7ceb0cf run, the
+four new configurations take about 2 (each timed alone), and the rest is most
+likely the extracted leaves in the channel's benches. No run separated the two
+further.
+
 Earlier whole runs
 ~~~~~~~~~~~~~~~~~~
 
@@ -1277,6 +1290,16 @@ input stage drawn, and the loop's crossover 525 to 542 kHz. Most of the loss is
 the extracted coupling across cf (see Feedback network layout) and the filter's
 lower pole. The model's noise agreed with the channel's within 0.07 dB.
 
+In the ``.ci/run`` on a clean clone of commit d529b58 every row held, but the
+worst ripple of the low range rose from 1.29 mV pp (ff_cold, sample 4, in the
+0ab8cab run) to 1.63 mV pp (ff_cold, sample 13) against 3 mV. The ripple with no
+mismatch fell at the same time, to 0.397 mV pp at tt and 0.482 mV pp at
+ff_cold (``signoff sim signoff/dial.toml ripple --samples 0``), against 0.431
+and 0.560 mV pp with only the input stage drawn, so the rise lies in the part
+that mismatch makes. The extracted leaves put more devices in the netlist, and
+the kit's draws follow the device order, so the same seeds most likely give the
+pairs other offsets. No run separated that from the drawn leaves' capacitance.
+
 Idle-pair leakage at fs and 105 C
 ---------------------------------
 
@@ -1500,8 +1523,8 @@ sweeps/crossings.toml, which CI does not run: ff at 105 C and 1.62 V, ss at 0 C
 and 1.98 V, ss with low passives and ff with high passives at both
 temperatures, sf and fs at 105 C at both supplies, and sf and fs with high
 passives at 0 and 105 C (1.62 V). The main bench was added after its settling
-repair (see Settling of the main bench), and the runs below were made without
-it.
+repair (see Settling of the main bench). The first two runs below were made
+without it, and the last one with it.
 
 The first run, after the repairs above with dial_inpair extracted (19.6 min of
 wall time and 150 CPU-minutes on 8 cores), missed two rows: pair_vsg at 0.904 V
@@ -1598,9 +1621,24 @@ at ss_hot.
 Run after both repairs
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The table is that run's spec/table.md, with dial_inpair extracted.
+The run after both repairs, with dial_inpair extracted, met every row.
+Its tightest figures were vota_floor at 0.0867 V against 0.085 V and
+second_stage_saturation at 0.025 V (ff_hot_highrc), noise at 19.4 pA against
+the 20 pA margin row (ss_hot_lowrc), overload recovery at 90.6 us
+(fs_cold_highrc), and bandwidth at 9.84 and 88.3 kHz (ff_hot_highrc). Against
+the first run, pair_vsg fell from 0.904 V to 0.877 V, the idle-pair leakage at
+fs_hot_1v98 rose from 0.59 nA to 1.45 nA (at most 20 nA), and the noise moved by
+0.02 pA.
 
-.. list-table:: Worst over the 14 crossing corners, after both repairs
+Run with five leaves drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` on commit d529b58, with dial_inpair, dial_stage2,
+dial_feedback, dial_filter and dial_bias extracted and the main bench added,
+took 44.1 min of wall time and 341 CPU-minutes on 8 cores (20347 s user, 112 s
+system). The table is that run's spec/table.md with the row names.
+
+.. list-table:: Worst over the 14 crossing corners, five leaves drawn
    :header-rows: 1
 
    * - Row
@@ -1608,94 +1646,104 @@ The table is that run's spec/table.md, with dial_inpair extracted.
      - Worst
      - Where
      - Status
+   * - main_typical
+     - at most 7%
+     - 19.9749
+     - ff_hot_highrc
+     - missed
+   * - main_corners
+     - at most 25%
+     - 19.9749
+     - ff_hot_highrc
+     - met
    * - range_ratio
      - at least 9.9, at most 10.1
-     - 9.981
-     - ss_cold_lowrc sample 1
+     - 10.0272
+     - sf_hot_highrc sample 2
      - met
    * - bandwidth_high
      - at least 8 kHz
-     - 9.8441
+     - 9.47525
      - ff_hot_highrc
      - met
    * - bandwidth_low
      - at least 80 kHz
-     - 88.34
+     - 84.7621
      - ff_hot_highrc
      - met
    * - phase_margin_high
      - at least 50 deg
-     - 103.39
+     - 103.934
      - ss_hot_lowrc
      - met
    * - phase_margin_low
      - at least 50 deg
-     - 96.069
+     - 96.8756
      - ss_hot_lowrc
      - met
    * - noise_high
      - at most 50 pA rms
-     - 19.41
+     - 19.4375
      - ss_hot_lowrc
      - met
    * - psrr_high
      - at least 30 dB
-     - 43.064
+     - 42.6852
      - sf_cold_highrc
      - met
    * - psrr_low
      - at least 30 dB
-     - 44.136
+     - 43.7894
      - sf_cold_highrc
      - met
    * - ripple_low
      - at most 3 mV pp
-     - 1.4695
+     - 1.41212
      - ss_cold_lowrc sample 1
      - met
    * - pair_vsg
      - at most 0.9 V
-     - 0.87673
+     - 0.876732
      - sf_cold_highrc
      - met
    * - steering_drop
      - at most 30 mV
-     - 12.54
+     - 12.5395
      - sf_hot_1v98
      - met
    * - tail_headroom
      - at least 0.15 V
-     - 0.28752
+     - 0.287523
      - sf_cold_highrc
      - met
    * - first_stage_nodes
      - at most 0.7 V
-     - 0.61293
+     - 0.6133
      - fs_cold_highrc
      - met
    * - idle_pair_leakage
      - at most 20 nA
-     - 1.448
+     - 1.46526
      - fs_hot_1v98
      - met
    * - ibias_pin_margin
      - at least 0.4 V
-     - 0.52085
+     - 0.520591
      - fs_cold_highrc
      - met
    * - follower_source_headroom
      - at least 0.3 V
-     - 0.4654
+     - 0.465553
      - sf_cold_highrc
      - met
    * - vota_floor
      - at least 0.085 V
-     - 0.086695
+     - 0.0866899
      - ff_hot_highrc
      - met
    * - second_stage_saturation
      - at least 0 V
-     - 0.025325
+     - 0.0253214
      - ff_hot_highrc
      - met
    * - reset_steering_overlap
@@ -1715,7 +1763,7 @@ The table is that run's spec/table.md, with dial_inpair extracted.
      - met
    * - phase_delay
      - at least 3, at most 10 ns
-     - 3.8467
+     - 3.98834
      - ff_hot_1v62
      - met
    * - handover_dead_time
@@ -1730,12 +1778,12 @@ The table is that run's spec/table.md, with dial_inpair extracted.
      - met
    * - overload_recovery
      - at most 100 us
-     - 90.603
+     - 94.1659
      - fs_cold_highrc
      - met
    * - phase_delay_mismatch
      - at least 3, at most 10 ns
-     - 3.601
+     - 3.83458
      - ff_hot_1v62 sample 2
      - met
    * - reset_steering_overlap_mismatch
@@ -1760,37 +1808,49 @@ The table is that run's spec/table.md, with dial_inpair extracted.
      - met
    * - rf_high
      - at least 750, at most 1250 kohm
-     - 1210.8
+     - 1210.78
      - ff_hot_highrc
      - met
    * - rf_low
      - at least 75, at most 125 kohm
-     - 121.08
+     - 121.078
      - ff_hot_highrc
      - met
    * - psrr_high_margin
      - at least 40 dB
-     - 43.064
+     - 42.6852
      - sf_cold_highrc
      - met
    * - psrr_low_margin
      - at least 40 dB
-     - 44.136
+     - 43.7894
      - sf_cold_highrc
      - met
    * - noise_high_margin
      - at most 20 pA rms
-     - 19.41
+     - 19.4375
      - ss_hot_lowrc
      - met
 
-The tightest figures were vota_floor at 0.0867 V against 0.085 V and
-second_stage_saturation at 0.025 V (ff_hot_highrc), noise at 19.4 pA against
-the 20 pA margin row (ss_hot_lowrc), overload recovery at 90.6 us
-(fs_cold_highrc), and bandwidth at 9.84 and 88.3 kHz (ff_hot_highrc). Against
-the first run, pair_vsg fell from 0.904 V to 0.877 V, the idle-pair leakage at
-fs_hot_1v98 rose from 0.59 nA to 1.45 nA (at most 20 nA), and the noise moved by
-0.02 pA.
+main_typical is the only row missed. Its 7% is the typical part's limit, which
+the locked limits hold at tt alone, because the kit's nominal resistor holds
+only there. ``signoff sim --corner`` judges it at every crossing named, where
+the resistor sits at the ends of its spread, and it read above 7% at 10 of the
+14. main_corners,
+the same figure against the spread, was met with 19.97% at ff_hot_highrc.
+
+Against the run after both repairs the bandwidths fell from 9.84 to 9.48 kHz and
+from 88.3 to 84.8 kHz (ff_hot_highrc), the supply rejection from 43.06 to
+42.69 dB and from 44.14 to 43.79 dB (sf_cold_highrc), and the overload recovery
+rose from 90.6 to 94.2 us (fs_cold_highrc). vota_floor (0.0867 V against
+0.085 V), second_stage_saturation (0.025 V), pair_vsg (0.877 V) and the noise
+(19.44 pA against the 20 pA margin row) stayed where they were. The tightest
+margins are still vota_floor and the noise margin row.
+
+``--samples 2`` runs every listed bench at its two samples as well as at the
+nominal point, and the rows of main, overload, headroom, loop and the other
+benches without samples read the nominal point alone. The 28 sample runs of
+main and the 28 of overload took most of the run's CPU time and set no row.
 
 Noise model
 -----------

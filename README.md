@@ -35,42 +35,43 @@ source and n-well rest at the reference, so the pair's traps are cycled against
 ## Results
 
 Every figure below comes from the `signoff run signoff/dial.toml` of one `.ci/run`
-on a clean clone of commit 0ab8cab, on 8 cores, as the worst over the five corners of the
+on a clean clone of commit d529b58, on 8 cores, as the worst over the five corners of the
 specification and, where a row has samples, over its fixed-seed mismatch
-samples. Both configurations ended with SIGNOFF PASS. "Channel" figures come
-from the whole channel with the input stage dial_inpair from its Magic
-extraction (capacitance only) and the other blocks from their schematics, with
-junction areas and estimated wire loads. "Model" figures come from
+samples. Every configuration ended with SIGNOFF PASS. "Channel" figures come
+from the whole channel with dial_inpair, dial_stage2, dial_feedback, dial_filter
+and dial_bias from their Magic extraction (capacitance only) and dial_clkdrv
+and dial_clamp from their schematics, with junction areas and estimated wire
+loads. "Model" figures come from
 model/dial_model.py, fed by simulations of each block alone at the corner.
 doc/datasheet.rst lists every row.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| main function, typical | main.gain_error_pct | at most 7 % | 0.86 % | tt | channel |
-| main function, every corner | main.gain_error_pct | at most 25 % | 16.2 % | ss_hot | channel |
-| (1) range ratio, 30 mismatch samples | ratio.ratio | 9.9 to 10.1 | 9.960 | ff_cold, sample 23 | channel |
-| (2) bandwidth, high range | bandwidth.bw_high_khz | at least 8 kHz | 10.18 kHz | ss_hot | channel |
-| (2) bandwidth, low range | bandwidth.bw_low_khz | at least 80 kHz | 90.8 kHz | ss_hot | channel |
-| (3) phase margin, high range | loop.pm_high_deg | at least 50 deg | 108.6 deg | ff_hot | channel |
-| (3) phase margin, low range | loop.pm_low_deg | at least 50 deg | 102.3 deg | ff_hot | channel |
+| main function, typical | main.gain_error_pct | at most 7 % | 0.91 % | tt | channel |
+| main function, every corner | main.gain_error_pct | at most 25 % | 16.1 % | ss_hot | channel |
+| (1) range ratio, 30 mismatch samples | ratio.ratio | 9.9 to 10.1 | 9.962 | ff_cold, sample 4 | channel |
+| (2) bandwidth, high range | bandwidth.bw_high_khz | at least 8 kHz | 9.80 kHz | ss_hot | channel |
+| (2) bandwidth, low range | bandwidth.bw_low_khz | at least 80 kHz | 87.2 kHz | ss_hot | channel |
+| (3) phase margin, high range | loop.pm_high_deg | at least 50 deg | 109.3 deg | ff_hot | channel |
+| (3) phase margin, low range | loop.pm_low_deg | at least 50 deg | 103.3 deg | ff_hot | channel |
 | (4) input noise, 1 Hz to 10 kHz, high range | noise.in_high_pa | at most 50 pA | 19.0 pA | ff_hot | channel, .noise in each static phase |
-| (5) supply rejection at 100 kHz, high range | psrr.psrr_high_db | at least 30 dB | 43.6 dB | ss_cold | channel |
-| (5) supply rejection at 100 kHz, low range | psrr.psrr_low_db | at least 30 dB | 44.7 dB | ss_cold | channel |
-| (6) ripple, low range, 20 mismatch samples | ripple.ripple_low_mvpp | at most 3 mV pp | 1.29 mV pp | ff_cold, sample 4 | channel |
+| (5) supply rejection at 100 kHz, high range | psrr.psrr_high_db | at least 30 dB | 43.2 dB | ss_cold | channel |
+| (5) supply rejection at 100 kHz, low range | psrr.psrr_low_db | at least 30 dB | 44.2 dB | ss_hot | channel |
+| (6) ripple, low range, 20 mismatch samples | ripple.ripple_low_mvpp | at most 3 mV pp | 1.63 mV pp | ff_cold, sample 13 | channel |
 | (7) supply current | supply.idd_ua | at most 250 uA | 92.7 uA | tt | channel |
-| noise model against the transistors | model.noise_agreement_db | at most 1 dB | 0.109 dB | ss_hot | model against the channel's own .noise |
+| noise model against the transistors | model.noise_agreement_db | at most 1 dB | 0.114 dB | ss_hot | model against the channel's own .noise |
 | stretch: switched noise estimate, cycling factor 1 | model.noise_switched_pa | at most 35 pA | 18.5 pA | ff_hot | model |
 | power-down supply current, typical | powerdown.pd_idd_na | at most 100 nA | 1.0 nA | tt | channel |
 | power-down supply current, every corner | powerdown.pd_idd_na | at most 1000 nA | 482 nA | ff_hot | channel |
-| power-down vref current, less the sensor's | powerdown.pd_vref_na | at most 100 nA | 2.3 nA | ff_hot | channel |
-| wake-up to 1% of full scale | wakeup.wake_us | at most 100 us | 54.2 us | ss_cold, high range | channel |
+| power-down vref current, less the sensor's | powerdown.pd_vref_na | at most 100 nA | 1.9 nA | ff_hot | channel |
+| wake-up to 1% of full scale | wakeup.wake_us | at most 100 us | 55.2 us | ss_cold, high range | channel |
 
 The noise figure is an estimate from .noise in each static phase, weighted by the
 duty cycle. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise of the clocked circuit is not simulated directly.
 
 The project's own rows are met at every corner too. Among them: overload
-recovery 89.2 us at ss_cold with the clock running (at most 100 us), the
+recovery 92.2 us at ss_cold with the clock running (at most 100 us), the
 clamp's leakage into inn 2.36 pA at ff_hot (at most 300 pA), noise at most 20 pA and supply rejection at
 least 40 dB as design margins, and the phase sequence with 10 mismatch samples
 at ss_cold and ff_cold (td from 3.24 to 9.85 ns against 3 to 10 ns, and no
