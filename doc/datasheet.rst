@@ -212,10 +212,10 @@ model/dial_model.py is a small-signal and noise model of the channel whose
 parameters come from simulations of each block alone at the same corner (the
 ``model`` bench, ``model/bench.py``): rf, the force switch and cf of each range
 from dial_feedback, the OTA's loaded gain, supply and bias transfers, input
-admittance and input-referred noise in each static phase from dial_ota with
-dial_inpair extracted, the filter and follower from dial_filter, pbias, its
-noise and its supply transfer from dial_bias, and the sensor from the bench
-fixture. The model never reads a result of the whole channel. The same bench
+admittance and input-referred noise in each static phase from dial_ota, the
+filter and follower from dial_filter, pbias, its noise and its supply transfer
+from dial_bias, and the sensor from the bench fixture. Every drawn leaf enters
+these simulations from its extraction. The model never reads a result of the whole channel. The same bench
 then simulates the whole channel and prints both sets of figures side by side.
 
 .. list-table:: The model bench at each corner, .ci/run on a clean clone of commit 75bbec3 (typed from the command.log of each corner)
@@ -409,7 +409,8 @@ Typical curves
 
 The plots below are made by ``make datasheet`` (``sweeps/datasheet.toml`` and
 the ``model`` bench, through ``signoff sim`` at tt, drawn by ``doc/plots.py``),
-with dial_inpair extracted and the other blocks from their schematics. The
+with the five drawn leaves extracted and dial_clkdrv and dial_clamp from their
+schematics. The
 noise, transimpedance and supply rejection curves come from the whole-channel
 deck of the ``model`` bench, the ripple from ``datasheet_ripple``. Each
 plot names its run in its footnote.
