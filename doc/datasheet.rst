@@ -119,11 +119,11 @@ vref
    The reference must sink the charge of the idle pair's well. With the clock
    running, the channel's own average current into vref is 1.60 uA at tt, at
    zero input and at 3 uA on the low range alike (``datasheet_ripple`` of
-   ``make datasheet`` on commit 4261e97). With the clock stopped the pin
-   carries 0.165 nA at tt (``model`` bench, static phases, same run). Nearly
+   ``make datasheet`` on commit 2128324). With the clock stopped the pin
+   carries 0.163 nA at tt (``model`` bench, static phases, same run). Nearly
    all of that is the fixture's 10 Mohm sensor resistor across the loop's
-   systematic input offset, because the loop holds iin 1.58 mV above vref at
-   tt, which drives 0.158 nA through it. The channel's own share is the idle
+   systematic input offset, because the loop holds iin 1.57 mV above vref at
+   tt, which drives 0.157 nA through it. The channel's own share is the idle
    pair's leakage through its reset switch, 0.007 nA at tt (row
    idle_pair_leakage). The sensor's own current returns through vref on top of
    this. The reference source must hold vref within the 100 ohm of the
