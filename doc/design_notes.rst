@@ -354,6 +354,15 @@ four new configurations take about 2 (each timed alone), and the rest is most
 likely the extracted leaves in the channel's benches. No run separated the two
 further.
 
+After the drawing procedures were shared in layout/draw.tcl (every GDS the same
+by an XOR of all layers) and the datasheet's text followed the new run,
+``.ci/run`` on a clean clone of commit 3e21f84 ended with "every step passed" in
+1139 s (19.0 min) of wall time and 130.6 CPU-minutes (7705 s user, 133 s
+system), all six configurations at SIGNOFF PASS and every figure of the
+channel's table as in the d529b58 run. ``make main`` on a fresh clone with an
+empty HOME now takes 4.3 min on one core, against 2 to 3 min with only the
+input stage drawn.
+
 Earlier whole runs
 ~~~~~~~~~~~~~~~~~~
 

@@ -112,7 +112,7 @@ GDS in `build/gds/` is missing or older than its script.
 
 | Command | What it does |
 |---|---|
-| `make main` | runs the main bench at the typical corner and prints its figures with their units and the rows' verdicts (about 2 to 3 minutes on one core, said before it starts), the whole output in `build/main.log` |
+| `make main` | runs the main bench at the typical corner and prints its figures with their units and the rows' verdicts (about 4 to 5 minutes on one core, said before it starts), the whole output in `build/main.log` |
 | `make test` | runs the project's tests (the model, the netlist rule check, the plot and table scripts, with their cases) |
 | `make layout` | draws every leaf that has a script `layout/CELL.tcl` in Magic into `build/gds/CELL.gds`, with Magic's output in `build/layout_CELL.log` |
 | `make signoff` | runs the whole sign-off of `signoff/dial.toml` |
