@@ -316,25 +316,19 @@ proc resistor {type name cx cy w l n} {
     dict set p viagl 100
     dict set p viagr 100
     set widths {}
-    foreach count [list 1 2 $n] cell [list ${name}_probe1 ${name}_probe2 $name] {
+    foreach count {1 2} {
         dict set p nx $count
-        box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__${type} $cell {*}$p
-        select cell $cell
-        lassign [box values] x1 y1 x2 y2
-        lappend widths [expr {($x2 - $x1) / 200.0}]
-        if {$cell ne $name} {
-            delete
-        }
+        set probe ${name}_probe$count
+        lappend widths [lindex [generate sky130::sky130_fd_pr__${type} $probe $p] 0]
+        select cell $probe
+        delete
         select clear
     }
-    select cell $name
-    set half_x [expr {[lindex $widths 2] / 2.0}]
-    set half_y [expr {($y2 - $y1) / 400.0}]
-    move to [expr {$cx - $half_x}]um [expr {$cy - $half_y}]um
-    select clear
+    dict set p nx $n
+    lassign [generate sky130::sky130_fd_pr__${type} $name $p] half_x half_y
+    centre $name $cx $cy $half_x $half_y
     dict set dev $name [dict create cx $cx cy $cy w $w l $l nf $n \
-        pitch [expr {[lindex $widths 1] - [lindex $widths 0]}] \
+        pitch [expr {2 * ([lindex $widths 1] - [lindex $widths 0])}] \
         half_x $half_x half_y $half_y]
 }
 
