@@ -363,6 +363,14 @@ channel's table as in the d529b58 run. ``make main`` on a fresh clone with an
 empty HOME now takes 4.3 min on one core, against 2 to 3 min with only the
 input stage drawn.
 
+The feedback network's resistor arrays then went through the same placement
+procedures (its GDS the same by an XOR of all layers). ``.ci/run`` on a clean
+clone of commit d28bfba ended with "every step passed" in 1003 s (16.7 min) of
+wall time and 115.5 CPU-minutes (6817 s user, 115 s system), all six
+configurations at SIGNOFF PASS and every figure of the channel's table as in
+the 3e21f84 run. The spread of 15 CPU-minutes between the two runs of the same
+netlists is the spread between repeated runs on this machine.
+
 Earlier whole runs
 ~~~~~~~~~~~~~~~~~~
 
