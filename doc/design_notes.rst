@@ -369,7 +369,7 @@ clone of commit d28bfba ended with "every step passed" in 1003 s (16.7 min) of
 wall time and 115.5 CPU-minutes (6817 s user, 115 s system), all six
 configurations at SIGNOFF PASS and every figure of the channel's table as in
 the 3e21f84 run. The spread of 15 CPU-minutes between the two runs of the same
-netlists is the spread between repeated runs on this machine.
+netlists is most likely the spread between repeated runs on this machine.
 
 Earlier whole runs
 ~~~~~~~~~~~~~~~~~~
