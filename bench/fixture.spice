@@ -10,3 +10,5 @@ rsen iin vref 10meg noisy=0
 
 * load
 cl out 0 2p
+
+.include trim_code.spice

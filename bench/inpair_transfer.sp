@@ -1,7 +1,7 @@
 dial ripple against a known pair offset difference, low range
 .include ip/dial.spice
 .include bench/fixture.spice
-xdut vdd 0 iin vref ibias clk rng pd out dial
+xdut vdd 0 iin vref ibias clk rng pd trim0 trim1 trim2 trim3 trim4 trim5 out dial
 vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clks clk 200
@@ -14,9 +14,11 @@ isen vref iin pwl(0 0 10u 0 10.01u 3u)
 * measurement copies of dial_ota and dial_inpair, in which a source in
 * series with the gates of pair a's inp units sets a known offset of pair a
 .subckt dial_ota vdd vss pbias inp inn vota vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n pd pd_n
++ trim0 trim1 trim2 trim3 trim4 trim5
 
 xin vdd vss pbias inp inn dp dn vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_inpair_shift
 xstage vdd vss pbias vref dp dn vota pd pd_n dial_stage2
+xtrim vdd vss pbias dp dn tail_a_n tail_b_n trim0 trim1 trim2 trim3 trim4 trim5 dial_trim
 
 * wire loads
 cw1 vota vss 30f

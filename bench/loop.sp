@@ -17,7 +17,8 @@ xbias vdd 0 ibias pd pbias pd_buf pd_buf_n dial_bias
 xclk vdd 0 clk pd_buf rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_clkdrv
 .nodeset v(xclk.chain0)={phase*vdd} v(xclk.chain1)={(1-phase)*vdd}
 + v(xclk.chain2)={phase*vdd} v(xclk.chain3)={(1-phase)*vdd}
-xota vdd 0 pbias vref iin vo vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n pd_buf pd_buf_n dial_ota
+xota vdd 0 pbias vref iin vo vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n pd_buf pd_buf_n
++ trim0 trim1 trim2 trim3 trim4 trim5 dial_ota
 vinj vo vota dc 0 ac {inject}
 iinj 0 vota dc 0 ac {1-inject}
 xfb vdd 0 iin vota vsense rng dial_feedback

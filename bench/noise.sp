@@ -3,7 +3,7 @@ dial input noise current, high range, duty-weighted over the static phases
 .include ip/dial.spice
 .include bench/fixture.spice
 .include bench/static_phase.spice
-xdut vdd 0 iin vref ibias clk rng pd out dial
+xdut vdd 0 iin vref ibias clk rng pd trim0 trim1 trim2 trim3 trim4 trim5 out dial
 .param phase=0
 vdd vdd 0 {vdd}
 vclk clks 0 {phase*vdd}

@@ -2,7 +2,7 @@ dial overload recovery, 3 uA on the low range, range to high, then 300 nA
 .include ip/dial_ota.spice
 .include ip/dial.spice
 .include bench/fixture.spice
-xdut vdd 0 iin vref ibias clk rng pd out dial
+xdut vdd 0 iin vref ibias clk rng pd trim0 trim1 trim2 trim3 trim4 trim5 out dial
 vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clks clk 200

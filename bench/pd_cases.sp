@@ -2,7 +2,7 @@ dial power-down cases: a pd pulse during an overload, with the clock stopped at 
 .include ip/dial_ota.spice
 .include ip/dial.spice
 .include bench/fixture.spice
-xdut vdd 0 iin vref ibias clk rng pd out dial
+xdut vdd 0 iin vref ibias clk rng pd trim0 trim1 trim2 trim3 trim4 trim5 out dial
 .param clk_low=0 clk_high=1 i_over=3u t_over=120u pd_on=60u pd_off=80u
 vdd vdd 0 {vdd}
 vclk clks 0 pulse({clk_low*vdd} {clk_high*vdd} 0.5u 5n 5n 495n 1u)

@@ -1,8 +1,9 @@
-.subckt dial vdd vss iin vref ibias clk rng pd out
+.subckt dial vdd vss iin vref ibias clk rng pd trim0 trim1 trim2 trim3 trim4 trim5 out
 
 xbias vdd vss ibias pd pbias pd_buf pd_buf_n dial_bias
 xclk vdd vss clk pd_buf rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n dial_clkdrv
-xota vdd vss pbias vref iin vota vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n pd_buf pd_buf_n dial_ota
+xota vdd vss pbias vref iin vota vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n pd_buf pd_buf_n
++ trim0 trim1 trim2 trim3 trim4 trim5 dial_ota
 xfb vdd vss iin vota vsense rng dial_feedback
 xfilt vdd vss pbias vsense out pd_buf dial_filter
 xclamp vdd vss pbias iin vref vota pd_buf_n dial_clamp
@@ -23,4 +24,10 @@ cw9 pre_b_n vss 20f
 cw10 iin vss 30f
 cw11 pd_buf vss 40f
 cw12 pd_buf_n vss 30f
+cw13 trim0 vss 10f
+cw14 trim1 vss 10f
+cw15 trim2 vss 10f
+cw16 trim3 vss 10f
+cw17 trim4 vss 10f
+cw18 trim5 vss 10f
 .ends dial

@@ -3,7 +3,10 @@ dial_ota alone in each static phase: offset, gain, supply and bias transfer, inp
 .include @netlist@
 .include ip/dial_ota.spice
 .param phase=0 pbias_v=@pbias_v@ c_load=@c_load@
-xota vdd 0 pbias inp inn vota vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n pd pd_n dial_ota
+xota vdd 0 pbias inp inn vota vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n pd pd_n
++ trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero dial_ota
+vtrim trim_pin 0 0
+rtrim trim_pin trim_zero 10k
 vdd vdd 0 dc {vdd} ac 0
 vpb pbias 0 dc {pbias_v} ac 0
 vref vref 0 0.45
