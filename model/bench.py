@@ -230,6 +230,7 @@ def simulate_blocks(env, folder):
             "gain": gain, "supply": supply, "bias": bias_in,
             "c_in": at(f, admittance["y_in"].imag, 10e3) / (2 * math.pi * 10e3),
             "offset": need(ota, f"offset_{level}", "ota"),
+            "offset_trim": need(ota, f"offset_trim_{level}", "ota"),
             "r_on": need(ota, f"r_on_{level}", "ota"),
             "vota_v": need(ota, f"vota_v_{level}", "ota"),
             "noise": raw["inoise_spectrum"],
@@ -341,6 +342,13 @@ def figures(model, channel):
             [-20 * math.log10(at(f, np.abs(channel["supply"][(range_name, phase)]), 100e3))
              for phase in PHASES])
     out["offset_diff_mv_model"] = 1e3 * model.offset_difference()
+    trimmed, code = model.trimmed_offset_difference()
+    out["trim_step_mv_model"] = 1e3 * abs(model.trim_step())
+    out["trim_code_model"] = code
+    out["trim_residual_mv_model"] = 1e3 * trimmed
+    out["ripple_per_mv_model"] = model.offset_ripple(1e-3) / 1e-3
+    out["ripple_untrimmed_mvpp_model"] = 1e3 * model.offset_ripple(model.offset_difference())
+    out["ripple_trimmed_mvpp_model"] = 1e3 * model.offset_ripple(trimmed)
     out["offset_diff_mv_bench"] = 1e3 * (channel["offset"][("high", "a")] - channel["offset"][("high", "b")])
     out["pair_r_on_ohm"] = model.r_on()
     out["vref_sink_na_bench"] = 1e9 * max(channel["vref"].values(), key=abs)

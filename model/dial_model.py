@@ -51,6 +51,20 @@ Reduction Technique for Linear Analog CMOS IC's":
   source, where its noise is common mode to first order, so the term is an
   upper bound here.
 
+The trim. dial_trim sinks a current from dn while pair a conducts and from dp
+while pair b does, which moves the offset difference D by 2 I/gm1. The OTA
+deck measures D at code 0 and at code 31, so a code's step is
+
+    step = (D_31 - D_0) / 31
+    code = round(-D_0 / step), clipped to +-31
+    D_trim = D_0 + code step
+
+and a D left at the OTA's input is a square wave of D/2 at the clock rate,
+which reaches out through the channel's gain from v_inp at its odd harmonics
+(coefficients 4/(pi n) of the amplitude). The ripple that it leaves is the
+peak-to-peak of that wave rebuilt from the harmonics on the grid. The handover
+glitch is not in it.
+
 Not modelled: the clamp and the wire load at inn, the reference source's
 noise, the sense gate's resistance (about 1% of r_filt), the switch's glitch
 and the aliasing at even harmonics of section 5.1.3, which come from a clock
@@ -113,6 +127,36 @@ def folded_density(density, f, clock_hz, cycling=1.0, harmonics=2001):
 
 def plateau_rise(r_on, temp_c):
     return thermal_voltage_density(r_on, temp_c)
+
+
+# offset-difference trim
+
+TRIM_LARGEST = 31
+
+
+def trim_code(untrimmed, step, largest=TRIM_LARGEST):
+    """Signed code that cancels an offset difference, clipped to the range."""
+    if not (math.isfinite(untrimmed) and math.isfinite(step)) or step == 0:
+        raise ModelError(f"no trim code from D = {untrimmed} and step = {step}")
+    code = int(math.floor(-untrimmed / step + 0.5))
+    return max(-largest, min(largest, code))
+
+
+def square_wave_pp(gain_at, amplitude, clock_hz, highest_hz, points=512):
+    """Peak-to-peak of a square wave of the given amplitude at clock_hz after a
+    transfer, from its odd harmonics up to highest_hz; gain_at(f) returns the
+    complex transfer."""
+    if clock_hz > highest_hz:
+        raise ModelError(f"the grid ends at {highest_hz:g} Hz, below the clock")
+    t = np.arange(points) / (points * clock_hz)
+    wave = np.zeros(points)
+    n = 1
+    while n * clock_hz <= highest_hz * (1 + 1e-9):
+        gain = gain_at(n * clock_hz)
+        wave += 4 * amplitude / (math.pi * n) * abs(gain) * np.sin(
+            2 * math.pi * n * clock_hz * t + np.angle(gain))
+        n += 2
+    return float(wave.max() - wave.min())
 
 
 # pair noise as a power law and a plateau
@@ -305,6 +349,29 @@ class Channel:
     def offset_difference(self):
         ota = self.blocks["ota"]
         return ota["a"]["offset"] - ota["b"]["offset"]
+
+    def trim_step(self):
+        """A code's step of the offset difference, from codes 0 and 31."""
+        ota = self.blocks["ota"]
+        trimmed = ota["a"]["offset_trim"] - ota["b"]["offset_trim"]
+        return (trimmed - self.offset_difference()) / TRIM_LARGEST
+
+    def trimmed_offset_difference(self):
+        """Offset difference with the code that the step calls for, and the code."""
+        step = self.trim_step()
+        code = trim_code(self.offset_difference(), step)
+        return self.offset_difference() + code * step, code
+
+    def offset_ripple(self, difference, range_name="low", clock_hz=1e6):
+        """Ripple at out of an offset difference, peak to peak."""
+        gain = self.input_gain(range_name, "a")
+        log_f = np.log(self.f)
+
+        def gain_at(frequency):
+            x = math.log(frequency)
+            return complex(np.interp(x, log_f, gain.real), np.interp(x, log_f, gain.imag))
+
+        return square_wave_pp(gain_at, abs(difference) / 2, clock_hz, self.f[-1])
 
     def integrated(self, density, f_low=1.0, f_high=10e3):
         return math.sqrt(integrate_density(self.f, density, f_low, f_high))

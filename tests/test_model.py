@@ -224,6 +224,58 @@ def test_offset_difference_is_a_minus_b():
     assert dial_model.Channel(ideal_blocks()).offset_difference() == pytest.approx(0.6e-3, rel=1e-6, abs=0)
 
 
+# the trim
+
+@pytest.mark.parametrize("untrimmed, step, code", [
+    (1.0e-3, 0.2e-3, -5), (1.0e-3, -0.2e-3, 5), (1.0e-3, 0.1e-3, -10),
+    (0.31e-3, 0.2e-3, -2), (-0.29e-3, 0.2e-3, 1), (10e-3, 0.2e-3, -31), (-10e-3, 0.2e-3, 31)])
+def test_trim_code(untrimmed, step, code):
+    assert dial_model.trim_code(untrimmed, step) == code
+
+
+@pytest.mark.parametrize("untrimmed, step", [(1e-3, 0.0), (math.nan, 1e-4), (1e-3, math.inf)])
+def test_trim_code_that_cannot_be_found_fails(untrimmed, step):
+    with pytest.raises(ModelError):
+        dial_model.trim_code(untrimmed, step)
+
+
+def test_trimmed_offset_difference_from_the_measured_transfer():
+    blocks = ideal_blocks()
+    blocks["ota"]["a"]["offset_trim"] = 1.0e-3 + 31 * 0.1e-3
+    blocks["ota"]["b"]["offset_trim"] = 0.4e-3 - 31 * 0.1e-3
+    channel = dial_model.Channel(blocks)
+    assert channel.trim_step() == pytest.approx(0.2e-3, rel=1e-9, abs=0)
+    trimmed, code = channel.trimmed_offset_difference()
+    assert code == -3
+    assert trimmed == pytest.approx(0.0, abs=1e-12)
+
+
+def test_square_wave_after_a_flat_gain_keeps_its_fundamental():
+    pp = dial_model.square_wave_pp(lambda f: 1.0 + 0j, 1.0, 1e6, 1e6)
+    assert pp == pytest.approx(8 / math.pi, rel=1e-3, abs=0)
+
+
+def test_square_wave_after_a_pole():
+    tau = 0.25e-6
+    pp = dial_model.square_wave_pp(lambda f: 1 / (1 + 2j * math.pi * f * tau), 1.0, 1e6, 101e6)
+    assert pp == pytest.approx(2 * math.tanh(1e-6 / (4 * tau)), rel=0.01, abs=0)
+
+
+def test_square_wave_needs_the_clock_on_the_grid():
+    with pytest.raises(ModelError):
+        dial_model.square_wave_pp(lambda f: 1.0 + 0j, 1.0, 1e6, 0.5e6)
+
+
+def test_offset_ripple_of_an_ideal_follower_is_the_square_wave():
+    # the ideal channel passes v_inp to out at unity up to the grid's 10 MHz,
+    # so 1 mV of offset difference rebuilds a 1 mV pp square wave from five
+    # odd harmonics, with their overshoot
+    channel = dial_model.Channel(ideal_blocks())
+    pp = channel.offset_ripple(-1e-3, clock_hz=1e6)
+    assert 1.0e-3 < pp < 1.25e-3
+    assert channel.offset_ripple(2e-3, clock_hz=1e6) == pytest.approx(2 * pp, rel=1e-9, abs=0)
+
+
 def test_switched_estimate_halves_pair_flicker():
     blocks = ideal_blocks(ota_noise=1e-14)
     for phase in ("a", "b"):

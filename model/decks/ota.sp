@@ -4,9 +4,11 @@ dial_ota alone in each static phase: offset, gain, supply and bias transfer, inp
 .include ip/dial_ota.spice
 .param phase=0 pbias_v=@pbias_v@ c_load=@c_load@
 xota vdd 0 pbias inp inn vota vref rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n pd pd_n
-+ trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero dial_ota
++ trim_magnitude trim_magnitude trim_magnitude trim_magnitude trim_magnitude trim_sign dial_ota
 vtrim trim_pin 0 0
-rtrim trim_pin trim_zero 10k
+rtrim trim_pin trim_magnitude 10k
+vsign sign_pin 0 0
+rsign sign_pin trim_sign 10k
 vdd vdd 0 dc {vdd} ac 0
 vpb pbias 0 dc {pbias_v} ac 0
 vref vref 0 0.45
@@ -56,6 +58,8 @@ foreach phase 0 1
   end
   let r_on = v_switch/i_tail
   let vota_v = v(vota)
+  let vdd_level = v(vdd)
+  set vdd_level = $&vdd_level
   echo "offset_$phase = $&offset"
   echo "r_on_$phase = $&r_on"
   echo "vota_v_$phase = $&vota_v"
@@ -88,6 +92,13 @@ foreach phase 0 1
   noise v(vota) vinp dec 20 1 10meg 1
   setplot noise1
   write ota_noise_{$phase}.raw
+
+  * the trim's transfer, code 31 against code 0
+  alter vtrim dc = $vdd_level
+  op
+  let offset = v(inn) - v(inp)
+  echo "offset_trim_$phase = $&offset"
+  alter vtrim dc = 0
   destroy all
 end
 .endc
