@@ -31,10 +31,17 @@ signoff: $(GDS)
 # the crossings of supply, temperature, process and passives that the five
 # sign-off corners do not reach; mismatch rows take two samples
 CROSSINGS = ff_hot_1v62,ss_cold_1v98,ss_cold_lowrc,ss_hot_lowrc,ff_cold_highrc,ff_hot_highrc,sf_hot_1v98,sf_hot_1v62,fs_hot_1v98,fs_hot_1v62,fs_hot_highrc,sf_hot_highrc,fs_cold_highrc,sf_cold_highrc
-CROSSING_BENCHES = main headroom clkdrv feedback handover ratio bandwidth loop noise psrr ripple overload
+# the benches whose rows have samples take two of them, the others none,
+# because a sample of a row without samples judges nothing
+CROSSING_NOMINAL = main headroom feedback bandwidth loop noise psrr overload trim_step
+CROSSING_SAMPLED = clkdrv handover ratio ripple trim trim_ripple
 
+# both runs go ahead when one misses a row, and the target fails if either did
 crossings: $(GDS)
-	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 --out build/crossings
+	status=0; \
+	signoff sim sweeps/crossings.toml $(CROSSING_NOMINAL) --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal || status=1; \
+	signoff sim sweeps/crossings.toml $(CROSSING_SAMPLED) --corner $(CROSSINGS) --samples 2 --out build/crossings/sampled || status=1; \
+	exit $$status
 
 # the clock driver's interlock against runts of every width from 3 to 11.95 ns,
 # at the crossing where a runt's end met its start on the next tap and at
