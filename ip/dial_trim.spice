@@ -84,21 +84,4 @@ xmp_bp steer_p trim5 only_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xmp_a steer_p trim5 only_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_ap steer_p sign_n only_a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-cw1 nref vss 10f
-cw2 sum vss 3f
-cw3 steer_n vss 2f
-cw4 steer_p vss 2f
-cw5 tail_a vss 1f
-cw6 tail_b vss 1f
-cw7 only_a vss 2f
-cw8 only_b vss 2f
-cw9 sign_n vss 2f
-cw10 sink4 vss 5f
-cw11 sink3 vss 3f
-cw12 sink2 vss 2f
-cw13 sink1 vss 1f
-cw14 sink0 vss 1f
-cw15 only_a_p vss 1f
-cw16 only_b_p vss 1f
 .ends dial_trim
