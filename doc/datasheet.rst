@@ -35,6 +35,7 @@ Linear Analog CMOS IC's", section 3.2.
      clk --> dial_clkdrv                   |                     |
      ibias --> dial_bias ------------------+---------------------+
      rng --> range decoder inside dial_feedback
+     trim0..trim5 --> dial_trim in dial_ota: phase-steered current from dp or dn
      pd --> dial_bias, buffered to every block: bias, tail, phases and follower off
      dial_clamp: inn to vref, closed while vota sits near vss (overload) and in power-down
 
@@ -71,6 +72,12 @@ Ports
    * - pd
      - input
      - power-down, high turns the channel off (a static logic level)
+   * - trim0 to trim4
+     - input
+     - magnitude of the offset-difference trim code, trim0 the least significant bit (static logic levels)
+   * - trim5
+     - input
+     - sign of the trim code, high for a negative code (a static logic level)
    * - out
      - output
      - buffered output, 0.97 V at zero input at tt, falling with the input current, held at vss in power-down
@@ -80,7 +87,8 @@ Pin requirements
 
 Every figure of the whole channel in this datasheet was simulated with these
 sources and loads: vref through 100 ohm, clk through 200 ohm with 5 ns edges,
-rng through 10 kohm, ibias from a current source with 10 Mohm in parallel, the
+rng, pd and each trim pin through 10 kohm, the trim code at 0 unless a row says
+otherwise, ibias from a current source with 10 Mohm in parallel, the
 sensor as a current source with 10 pF and 10 Mohm from iin to vref, and 2 pF on
 out. The ibias source is fed from vdd, so the supply current figures include
 its 10 uA.
