@@ -32,10 +32,4 @@ xgnp gate_mid pd_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xgp gate sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgpp gate pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* wire loads
-cw1 diode vss 20f
-cw2 gate vss 5f
-cw3 ref vss 5f
-cw4 sense vss 5f
-cw5 gate_mid vss 1f
 .ends dial_clamp
