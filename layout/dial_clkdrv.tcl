@@ -1,0 +1,649 @@
+# dial_clkdrv: the input gates, delay chain and taps in one row with each
+# delay's resistor and capacitor beside its inverters, the decode of pair b
+# and its mirror image for pair a in the row above, and a spine of metal3
+# trunks at the left that joins the two rows.
+
+source layout/draw.tcl
+load dial_clkdrv -silent
+box 0 0 0 0
+
+# devices and sizes from the schematic
+
+set schematic ip/dial_clkdrv.spice
+set part [dict create]
+set handle [open $schematic]
+foreach line [split [read $handle] \n] {
+    if {![regexp {^x(\S+)\s+(.*)$} $line -> name rest]} {
+        continue
+    }
+    set fields [regexp -all -inline {\S+} $rest]
+    set params [dict create]
+    foreach field $fields {
+        if {[regexp {^(\w+)=(\S+)$} $field -> key value]} {
+            dict set params $key $value
+        }
+    }
+    set model [lsearch -inline -glob $fields sky130_fd_pr__*]
+    set nets [lrange $fields 0 [expr {[lsearch $fields $model] - 1}]]
+    set type [string range $model 14 end]
+    dict set part $name [dict create type $type nets $nets \
+        w [expr {double([dict get $params w])}] l [expr {double([dict get $params l])}]]
+}
+close $handle
+
+proc spec {name key} {
+    global part
+    need {[dict exists $part $name]} "$name is not in the schematic"
+    return [dict get $part $name $key]
+}
+
+# chain row, left to right. A gate lists its pmos above its nmos, one
+# column each, with "-" for an empty place; a delay's resistor and
+# capacitor stand beside the inverter that drives them.
+set chain_row {
+    {resistor cd_r}
+    {capacitor cd_c}
+    {gate cut_nand {cn_p1 cn_p2} {cn_n1 cn_n2}}
+    {gate cut_inverter {cut_p} {cut_n}}
+    {gate pd_inverter {pdi_p} {pdi_n}}
+    {gate clock_nand {in1_pp in1_p} {in1_np in1_n}}
+    {gate input_buffer {in2_p} {in2_n}}
+}
+
+# decode row: pair b from the spine to the axis, pair a its mirror image
+set decode_row {}
+
+# spacings: a riser of a pmos terminal lies clear of the column, an nmos
+# riser lift further out, and neighbouring columns keep gap between them,
+# which holds four risers and the n-well spacing
+set clear 0.45
+set lift 0.8
+set gap 3.3
+set pitch 0.9
+set margin 0.5
+set rail_gap 0.8
+set row_gap 2.0
+
+# more than four um of width is split into an even number of fingers
+proc fingers {w} {
+    if {$w <= 4.0} {
+        return 1
+    }
+    return [expr {2 * int(ceil($w / 8.0))}]
+}
+
+set outlines [dict create]
+proc size {name} {
+    global outlines
+    set type [spec $name type]
+    set w [spec $name w]
+    set nf [fingers $w]
+    set key [list $type $w [spec $name l] $nf]
+    if {![dict exists $outlines $key]} {
+        dict set outlines $key [outline $type [expr {$w / $nf}] [spec $name l] $nf]
+    }
+    return [dict get $outlines $key]
+}
+
+proc bars {name} {
+    global bar_limit
+    set l [spec $name l]
+    return [expr {max(1, int(ceil($l / $bar_limit - 1e-9)))}]
+}
+
+# placement
+
+# The cut delay's resistor is folded into bars no longer than a delay
+# resistor, so that every resistor fits the row's height.
+set bar_limit 0
+foreach name [dict keys $part] {
+    if {[string match *res_high_po [spec $name type]] && $name ne "cd_r"} {
+        set bar_limit [expr {max($bar_limit, [spec $name l])}]
+    }
+}
+
+# half outline of a resistor and its ends' offset from the centre, from a
+# copy drawn once off the drawing
+proc res_size {name} {
+    global outlines dev
+    set nx [bars $name]
+    set key [list res [spec $name w] [spec $name l] $nx]
+    if {![dict exists $outlines $key]} {
+        resistor_bars res_probe 0 0 [spec $name w] [expr {[spec $name l] / $nx}] $nx
+        dict set outlines $key [list [g res_probe half_x] [g res_probe half_y] [g res_probe end_dy]]
+        select cell res_probe
+        delete
+        select clear
+        dict unset dev res_probe
+    }
+    return [dict get $outlines $key]
+}
+
+# A row's parts, each a dict of kind, names, centre, half width and side.
+# Where twins is set a column is as wide as that of its image in pair a.
+proc place {table x0 side {twins 0}} {
+    global gap
+    set parts {}
+    set x $x0
+    foreach entry $table {
+        set kind [lindex $entry 0]
+        switch $kind {
+            gate {
+                lassign $entry kind gate pmos nmos
+                foreach p $pmos n $nmos {
+                    set half 0
+                    set names [list $p $n]
+                    if {$twins} {
+                        lappend names [twin $p] [twin $n]
+                    }
+                    foreach name $names {
+                        if {$name ne "-" && $name ne ""} {
+                            set half [expr {max($half, [lindex [size $name] 0])}]
+                        }
+                    }
+                    lappend parts [dict create kind mos pmos $p nmos $n half $half \
+                        cx [expr {$x + $half}] side $side]
+                    set x [expr {$x + 2 * $half + $gap}]
+                }
+            }
+            resistor {
+                set name [lindex $entry 1]
+                set half [expr {max([lindex [res_size $name] 0], 0.9)}]
+                lappend parts [dict create kind resistor name $name half $half \
+                    cx [expr {$x + $half}] side $side]
+                set x [expr {$x + 2 * $half + $gap}]
+            }
+            capacitor {
+                set name [lindex $entry 1]
+                set half [expr {[spec $name w] / 2.0 + 0.14}]
+                lappend parts [dict create kind capacitor name $name half $half \
+                    cx [expr {$x + $half}] side $side]
+                set x [expr {$x + 2 * $half + $gap}]
+            }
+        }
+    }
+    return [list $parts [expr {$x - $gap}]]
+}
+
+proc mirrored {parts axis} {
+    set result {}
+    foreach p $parts {
+        dict set p cx [expr {2 * $axis - [dict get $p cx]}]
+        foreach role {pmos nmos name} {
+            if {[dict exists $p $role]} {
+                dict set p $role [twin [dict get $p $role]]
+            }
+        }
+        dict set p side [expr {-[dict get $p side]}]
+        lappend result $p
+    }
+    return $result
+}
+
+# terminals of a part that reach the channel, {net x} each
+proc terminals {p} {
+    global clear lift
+    set result {}
+    set cx [dict get $p cx]
+    set s [dict get $p side]
+    set half [dict get $p half]
+    switch [dict get $p kind] {
+        mos {
+            foreach role {pmos nmos} rail {vdd vss} out [list $clear [expr {$clear + $lift}]] \
+                    turn {-1 1} {
+                set name [dict get $p $role]
+                if {$name eq "-" || $name eq ""} {
+                    continue
+                }
+                lassign [spec $name nets] drain gate source body
+                need {$body eq $rail} "$name: body on $body, not $rail"
+                foreach net [list $source $drain] dir {-1 1} {
+                    if {$net ne $rail} {
+                        lappend result [list $net [expr {$cx + $dir * $s * ($half + $out)}]]
+                    }
+                }
+                lappend result [list $gate [expr {$cx + $turn * $s * 0.45}]]
+            }
+        }
+        resistor {
+            set name [dict get $p name]
+            lassign [spec $name nets] first second body
+            need {$body eq "vss"} "$name: body on $body"
+            lassign [res_ends $p] top_x bottom_x
+            lappend result [list $first $top_x] [list $second $bottom_x]
+        }
+    }
+    return $result
+}
+
+# x of a resistor's two end risers: first end at the top of bar 0, the
+# other at the far end of the last bar
+proc res_ends {p} {
+    set name [dict get $p name]
+    set nx [bars $name]
+    set pitch [expr {[spec $name w] + 0.48}]
+    set cx [dict get $p cx]
+    set first [expr {$cx - ($nx - 1) / 2.0 * $pitch - 0.45}]
+    set last [expr {$cx + ($nx - 1) / 2.0 * $pitch + 0.45}]
+    return [list $first $last]
+}
+
+# tracks: nets whose spans do not meet share a track; an entry of two
+# spans (a net of pair b with its image in pair a) takes one track
+proc assign {items} {
+    set sorted [lsort -real -index 1 [lmap item $items {
+        list $item [tcl::mathfunc::min {*}[lmap span [lindex $item 1] {lindex $span 0}]]
+    }]]
+    set tracks {}
+    set result [dict create]
+    foreach entry $sorted {
+        lassign [lindex $entry 0] nets spans
+        set chosen -1
+        for {set t 0} {$t < [llength $tracks]} {incr t} {
+            set free 1
+            foreach span $spans {
+                foreach used [lindex $tracks $t] {
+                    if {[lindex $span 0] < [lindex $used 1] + 0.6 && [lindex $used 0] < [lindex $span 1] + 0.6} {
+                        set free 0
+                    }
+                }
+            }
+            if {$free} {
+                set chosen $t
+                break
+            }
+        }
+        if {$chosen < 0} {
+            lappend tracks {}
+            set chosen [expr {[llength $tracks] - 1}]
+        }
+        lset tracks $chosen [concat [lindex $tracks $chosen] $spans]
+        foreach net $nets {
+            dict set result $net $chosen
+        }
+    }
+    return [list $result [llength $tracks]]
+}
+
+proc partner {net} {
+    return [regsub -all {(^|_)b(_|$)} $net {\1a\2}]
+}
+
+proc twin {name} {
+    return [regsub {^(\w\w?)b_} $name {\1a_}]
+}
+
+# drawing
+
+set risers {}
+proc riser {net x y1 y2} {
+    global risers
+    stub $x $y1 $y2
+    lappend risers [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $net]
+}
+
+# a terminal at x, y to its net's track, or to the row's rail of that net
+proc land {net x y {to track}} {
+    global row
+    if {$to eq "rail"} {
+        riser $net $x $y [dict get $row $net]
+    } else {
+        riser $net $x $y [dict get $row track $net]
+    }
+}
+
+# A MOSFET of a column. Its strips leave sideways on metal2 to risers out
+# past the column's half width, its gate rises or drops to the channel at
+# turn * 0.45 um from the axis, and its ring meets the rail on metal2.
+proc draw_mos {name cx cy s half out turn} {
+    global row
+    set type [spec $name type]
+    set w [spec $name w]
+    set nf [fingers $w]
+    device $type $name $cx $cy [expr {$w / $nf}] [spec $name l] $nf
+    gates $name
+    lassign [spec $name nets] drain gate source body
+    set toward [expr {[string match pfet* $type] ? -1 : 1}]
+
+    # the generator's ring rows stop short of the sides on a one-finger pfet
+    if {$toward < 0 && $nf == 1} {
+        foreach side {1 -1} {
+            hbar metal1 [ring_y $name $side] [expr {$cx - [ring_x $name]}] [expr {$cx + [ring_x $name]}] 0.26
+        }
+    }
+
+    # source and drain
+    set source_x [expr {$cx - $s * ($half + $out)}]
+    set drain_x [expr {$cx + $s * ($half + $out)}]
+    if {$nf == 1} {
+        set source_k [expr {$s > 0 ? 0 : 1}]
+        foreach net [list $source $drain] k [list $source_k [expr {1 - $source_k}]] \
+                x [list $source_x $drain_x] {
+            set strip [column $name $k]
+            patch via1 $strip $cy 0.26 0.32
+            hbar metal2 $cy $strip $x 0.32
+            land $net $x $cy [expr {$net eq $body ? "rail" : "track"}]
+        }
+    } else {
+        set quarter [expr {$w / $nf / 4.0}]
+        strap $name [expr {$cy + $quarter}] 0 0 [list $source_x]
+        strap $name [expr {$cy - $quarter}] 1 0 [list $drain_x]
+        land $source $source_x [expr {$cy + $quarter}] [expr {$source eq $body ? "rail" : "track"}]
+        land $drain $drain_x [expr {$cy - $quarter}] [expr {$drain eq $body ? "rail" : "track"}]
+    }
+
+    # Gate: the row facing the channel, and the far row too where the
+    # generator contacts alternate fingers at the top and bottom. Each via2
+    # stands 0.3 um off its row, clear of the strips' metal2.
+    set gate_x [expr {$cx + $turn * $s * 0.45}]
+    set sides [expr {$nf == 1 ? [list $toward] : [list $toward [expr {-$toward}]]}]
+    set far {}
+    foreach side $sides {
+        set y [gate_y $name $side]
+        set best 0
+        for {set j 1} {$j < $nf} {incr j} {
+            if {abs([pad $name $j] - $gate_x) < abs([pad $name $best] - $gate_x)} {
+                set best $j
+            }
+        }
+        gatevia [pad $name $best] $y
+        hbar metal2 $y [pad $name $best] $gate_x 0.26
+        set via_y [expr {$y + $side * 0.3}]
+        vbar metal2 $gate_x $y $via_y 0.26
+        via2 $gate_x $via_y
+        lappend far $via_y
+    }
+    set start [expr {$toward < 0 ? [tcl::mathfunc::max {*}$far] : [tcl::mathfunc::min {*}$far]}]
+    land $gate $gate_x $start
+
+    # body to its rail, on the side away from the channel
+    set body_x [expr {$cx - $turn * $s * 0.45}]
+    set y [ring_y $name [expr {-$toward}]]
+    gatevia $body_x $y
+    vbar metal2 $body_x $y [dict get $row $body] 0.3
+}
+
+# A resistor in bars joined end to end in metal1, its ends on risers just
+# outside the first and last bar, its ring to the vss rail.
+proc draw_resistor {p cy} {
+    global row
+    set name [dict get $p name]
+    set nx [bars $name]
+    set w [spec $name w]
+    resistor_bars $name [dict get $p cx] $cy $w [expr {[spec $name l] / $nx}] $nx
+    for {set k 0} {$k < $nx - 1} {incr k} {
+        set y [end_y $name [expr {$k % 2 ? 1 : -1}]]
+        hbar metal1 $y [bar_x $name $k] [bar_x $name [expr {$k + 1}]] 0.4
+    }
+    lassign [spec $name nets] first second
+    lassign [res_ends $p] first_x last_x
+    set last_side [expr {$nx % 2 ? -1 : 1}]
+    foreach net [list $first $second] k [list 0 [expr {$nx - 1}]] side [list 1 $last_side] \
+            x [list $first_x $last_x] {
+        set bx [bar_x $name $k]
+        set y [end_y $name $side]
+        via1 $bx $y
+        hbar metal2 $y $bx $x 0.4
+        land $net $x $y
+    }
+    set y [res_ring_y $name -1]
+    via1 $first_x $y
+    vbar metal2 $first_x $y [dict get $row vss] 0.3
+    dict set row ends $second [list $last_x [end_y $name $last_side]]
+}
+
+# A capacitor on the channel's axis. The bottom plate drops on metal3 to
+# the vss rail, and the top plate reaches the end of its resistor through
+# a metal4 tongue.
+proc draw_capacitor {p cy} {
+    global row
+    set name [dict get $p name]
+    set side [spec $name w]
+    need {$side == [spec $name l]} "$name is not square"
+    set cx [dict get $p cx]
+    mim $cx $cy $side $side
+    lassign [spec $name nets] top bottom
+    need {$bottom eq "vss"} "$name: bottom plate on $bottom"
+    need {[dict exists $row ends $top]} "$name: no resistor end on $top beside it"
+
+    set plate_bottom [expr {$cy - $side / 2.0}]
+    set drop_x [expr {$cx + $side / 4.0}]
+    vbar metal3 $drop_x [expr {$plate_bottom + 0.1}] [dict get $row vss]
+    via2 $drop_x [dict get $row vss]
+
+    lassign [dict get $row ends $top] end_x end_y
+    set tongue_x [expr {$cx - $side / 2.0 + 0.6}]
+    set inside [expr {$plate_bottom + 1.0}]
+    rect metal4 [expr {$tongue_x - 0.4}] [expr {min($end_y, $inside) - 0.4}] \
+        [expr {$tongue_x + 0.4}] [expr {max($end_y, $inside)}]
+    hbar metal4 $end_y [expr {$end_x - 0.4}] [expr {$tongue_x + 0.4}] 0.8
+    via3 $end_x $end_y
+}
+
+# rows
+
+set ports {vdd vss clk pd rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n}
+set x0 0.0
+
+lassign [place $chain_row $x0 1] chain_parts chain_end
+set rows [list chain $chain_parts]
+if {[llength $decode_row]} {
+    lassign [place $decode_row $x0 1 1] pair_b pair_b_end
+    set axis [expr {$pair_b_end + $gap / 2.0}]
+    set pair_a [mirrored $pair_b $axis]
+    lappend rows decode [concat $pair_b [lreverse $pair_a]]
+}
+
+# landings of every row's terminals on its channel
+set landings [dict create]
+foreach {key parts} $rows {
+    dict set landings $key [dict create]
+    foreach p $parts {
+        foreach terminal [terminals $p] {
+            lassign $terminal net x
+            dict set landings $key $net [concat [expr {[dict exists $landings $key $net] ? \
+                [dict get $landings $key $net] : {}}] $x]
+        }
+    }
+}
+
+# The spine holds a metal3 trunk for every net that two rows share and for
+# a supply that a gate takes from the channel; the trunks stand left of
+# the rows' outermost risers.
+set spine {}
+foreach {key parts} $rows {
+    foreach net [dict keys [dict get $landings $key]] {
+        if {$net in {vdd vss}} {
+            continue
+        }
+        foreach {other unused} $rows {
+            if {$other ne $key && [dict exists $landings $other $net] && $net ni $spine} {
+                lappend spine $net
+            }
+        }
+    }
+}
+set trunk [dict create]
+set x [expr {$x0 - 2.4}]
+foreach net [concat [lsort $spine] {vss vdd}] {
+    dict set trunk $net $x
+    set x [expr {$x - ($net in {vdd vss} ? 1.6 : $pitch)}]
+}
+set left [expr {$x + 0.5}]
+foreach {key parts} $rows {
+    foreach net [dict keys [dict get $landings $key]] {
+        if {[dict exists $trunk $net]} {
+            dict lappend landings $key $net [dict get $trunk $net]
+        }
+    }
+}
+
+# tracks of each row; in the decode row a net of pair b and its image in
+# pair a share one track
+set geometry [dict create]
+foreach {key parts} $rows {
+    set items {}
+    set nets [dict get $landings $key]
+    dict for {net xs} $nets {
+        set span [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+        set image [partner $net]
+        set origin [regsub -all {(^|_)a(_|$)} $net {\1b\2}]
+        if {$key eq "decode" && $image ne $net && [dict exists $nets $image]} {
+            set other [dict get $nets $image]
+            lappend items [list [list $net $image] [list $span \
+                [list [expr {[tcl::mathfunc::min {*}$other] - 0.2}] [expr {[tcl::mathfunc::max {*}$other] + 0.2}]]]]
+        } elseif {$key ne "decode" || $origin eq $net || ![dict exists $nets $origin]} {
+            lappend items [list [list $net] [list $span]]
+        }
+    }
+    lassign [assign $items] index count
+    dict set geometry $key index $index
+    dict set geometry $key count $count
+}
+
+# Heights about each row's channel axis: pmos outlines stand margin above
+# the top track, nmos outlines hang margin below the bottom one, and the
+# resistors and capacitors are centred on the axis with their ends clear
+# of the tracks.
+foreach {key parts} $rows {
+    set count [dict get $geometry $key count]
+    set channel_top [expr {($count - 1) / 2.0 * $pitch + 0.2}]
+    set pmos_base [expr {$channel_top + $margin}]
+    set nmos_top [expr {-$channel_top - $margin}]
+    set top $pmos_base
+    set bottom $nmos_top
+    set right $x0
+    foreach p $parts {
+        set right [expr {max($right, [dict get $p cx] + [dict get $p half])}]
+        switch [dict get $p kind] {
+            mos {
+                foreach role {pmos nmos} {
+                    set name [dict get $p $role]
+                    if {$name ne "-" && $name ne ""} {
+                        set hy [lindex [size $name] 1]
+                        set top [expr {$role eq "pmos" ? max($top, $pmos_base + 2 * $hy) : $top}]
+                        set bottom [expr {$role eq "nmos" ? min($bottom, $nmos_top - 2 * $hy) : $bottom}]
+                    }
+                }
+            }
+            resistor {
+                lassign [res_size [dict get $p name]] hx hy end_dy
+                need {$end_dy - 0.2 > $channel_top + 0.3} \
+                    "[dict get $p name]: its ends fall within the channel of $count tracks"
+                set top [expr {max($top, $hy)}]
+                set bottom [expr {min($bottom, -$hy)}]
+            }
+            capacitor {
+                set hy [expr {[spec [dict get $p name] w] / 2.0 + 0.14}]
+                set top [expr {max($top, $hy)}]
+                set bottom [expr {min($bottom, -$hy)}]
+            }
+        }
+    }
+    dict set geometry $key pmos_base $pmos_base
+    dict set geometry $key nmos_top $nmos_top
+    dict set geometry $key vdd [expr {$top + $rail_gap}]
+    dict set geometry $key vss [expr {$bottom - $rail_gap}]
+    dict set geometry $key right [expr {$right + 1.5}]
+}
+
+# the chain row's axis at y = 0, the decode row above it
+dict set geometry chain axis 0.0
+if {[dict exists $geometry decode]} {
+    dict set geometry decode axis [expr {[dict get $geometry chain vdd] + $row_gap \
+        - [dict get $geometry decode vss]}]
+}
+
+# draw each row
+
+set labelled {}
+set reach [dict create]
+foreach {key parts} $rows {
+    set axis_y [dict get $geometry $key axis]
+    set count [dict get $geometry $key count]
+    set row [dict create vdd [expr {$axis_y + [dict get $geometry $key vdd]}] \
+        vss [expr {$axis_y + [dict get $geometry $key vss]}] ends {}]
+    dict for {net index} [dict get $geometry $key index] {
+        dict set row track $net [expr {$axis_y + ($index - ($count - 1) / 2.0) * $pitch}]
+    }
+
+    foreach p $parts {
+        set cx [dict get $p cx]
+        set s [dict get $p side]
+        set half [dict get $p half]
+        switch [dict get $p kind] {
+            mos {
+                set name [dict get $p pmos]
+                if {$name ne "-" && $name ne ""} {
+                    set cy [expr {$axis_y + [dict get $geometry $key pmos_base] + [lindex [size $name] 1]}]
+                    draw_mos $name $cx $cy $s $half $clear -1
+                }
+                set name [dict get $p nmos]
+                if {$name ne "-" && $name ne ""} {
+                    set cy [expr {$axis_y + [dict get $geometry $key nmos_top] - [lindex [size $name] 1]}]
+                    draw_mos $name $cx $cy $s $half [expr {$clear + $lift}] 1
+                }
+            }
+            resistor {
+                draw_resistor $p $axis_y
+            }
+            capacitor {
+                draw_capacitor $p $axis_y
+            }
+        }
+    }
+
+    # tracks, with a via2 where a track meets its trunk
+    dict for {net xs} [dict get $landings $key] {
+        set y [dict get $row track $net]
+        hbar metal2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        if {[dict exists $trunk $net]} {
+            via2 [dict get $trunk $net] $y
+            dict lappend reach $net $y
+        }
+    }
+
+    # rails, joined to their trunks
+    foreach net {vdd vss} {
+        set y [dict get $row $net]
+        hbar metal2 $y $left [dict get $geometry $key right] 0.6
+        via2 [dict get $trunk $net] $y
+        dict lappend reach $net $y
+    }
+
+    # every net named once on its track, the ports numbered in the
+    # schematic's order
+    foreach net [dict keys [dict get $landings $key]] {
+        if {$net ni $labelled} {
+            lappend labelled $net
+            tag $net metal2 [expr {[tcl::mathfunc::min {*}[dict get $landings $key $net]] + 0.3}] \
+                [dict get $row track $net] [expr {[lsearch $ports $net] + 1 ? [lsearch $ports $net] + 1 : -1}]
+        }
+    }
+    foreach net {vdd vss} {
+        if {$net ni $labelled} {
+            lappend labelled $net
+            tag $net metal2 [expr {$left + 0.3}] [dict get $row $net] [expr {[lsearch $ports $net] + 1}]
+        }
+    }
+}
+
+# spine
+dict for {net ys} $reach {
+    set width [expr {$net in {vdd vss} ? 1.0 : 0.4}]
+    vbar metal3 [dict get $trunk $net] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] $width
+}
+
+# no two risers of different nets may meet
+foreach a $risers {
+    lassign $a xa la ha na
+    foreach b $risers {
+        lassign $b xb lb hb nb
+        if {$na ne $nb && abs($xa - $xb) < 0.75 && $la < $hb + 0.5 && $lb < $ha + 0.5} {
+            refuse "risers of $na and $nb meet at x $xa, $xb ($la to $ha, $lb to $hb)"
+        }
+    }
+}
+
+write_cell dial_clkdrv
