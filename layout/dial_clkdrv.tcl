@@ -48,6 +48,15 @@ set chain_row {
     {gate pd_inverter {pdi_p} {pdi_n}}
     {gate clock_nand {in1_pp in1_p} {in1_np in1_n}}
     {gate input_buffer {in2_p} {in2_n}}
+    {gate stage1_a {s1a_p} {s1a_n}} {resistor s1a_r} {capacitor s1a_c}
+    {gate stage1_b {s1b_p} {s1b_n}} {resistor s1b_r} {capacitor s1b_c}
+    {gate stage1_c {s1c_p} {s1c_n}}
+    {gate stage2_a {s2a_p} {s2a_n}} {resistor s2a_r} {capacitor s2a_c}
+    {gate stage2_b {s2b_p} {s2b_n}} {resistor s2b_r} {capacitor s2b_c}
+    {gate stage2_c {s2c_p} {s2c_n}}
+    {gate stage3_a {s3a_p} {s3a_n}} {resistor s3a_r} {capacitor s3a_c}
+    {gate stage3_b {s3b_p} {s3b_n}} {resistor s3b_r} {capacitor s3b_c}
+    {gate stage3_c {s3c_p} {s3c_n}}
 }
 
 # decode row: pair b from the spine to the axis, pair a its mirror image
