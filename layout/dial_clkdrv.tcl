@@ -39,7 +39,8 @@ proc spec {name key} {
 
 # chain row, left to right. A gate lists its pmos above its nmos, one
 # column each, with "-" for an empty place; a delay's resistor and
-# capacitor stand beside the inverter that drives them.
+# capacitor stand beside the inverter that drives them, and each tap
+# follows the stage whose output it reads.
 set chain_row {
     {resistor cd_r}
     {capacitor cd_c}
@@ -48,15 +49,19 @@ set chain_row {
     {gate pd_inverter {pdi_p} {pdi_n}}
     {gate clock_nand {in1_pp in1_p} {in1_np in1_n}}
     {gate input_buffer {in2_p} {in2_n}}
+    {gate tap0 {t0a_p t0b_p} {t0a_n t0b_n}}
     {gate stage1_a {s1a_p} {s1a_n}} {resistor s1a_r} {capacitor s1a_c}
     {gate stage1_b {s1b_p} {s1b_n}} {resistor s1b_r} {capacitor s1b_c}
     {gate stage1_c {s1c_p} {s1c_n}}
+    {gate tap1 {t1a_p t1b_p} {t1a_n t1b_n}}
     {gate stage2_a {s2a_p} {s2a_n}} {resistor s2a_r} {capacitor s2a_c}
     {gate stage2_b {s2b_p} {s2b_n}} {resistor s2b_r} {capacitor s2b_c}
     {gate stage2_c {s2c_p} {s2c_n}}
+    {gate tap2 {t2a_p t2b_p} {t2a_n t2b_n}}
     {gate stage3_a {s3a_p} {s3a_n}} {resistor s3a_r} {capacitor s3a_c}
     {gate stage3_b {s3b_p} {s3b_n}} {resistor s3b_r} {capacitor s3b_c}
     {gate stage3_c {s3c_p} {s3c_n}}
+    {gate tap3 {t3a_p t3b_p} {t3a_n t3b_n}}
 }
 
 # decode row: pair b from the spine to the axis, pair a its mirror image
