@@ -37,16 +37,20 @@ xcut_n cut cut_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * each delay stage is two rc half-delays whose ramps move in opposite directions,
 * so a process skew that moves an inverter threshold lengthens one crossing and
-* shortens the other. about 17 kohm into 132 fF each
+* shortens the other. about 17 kohm into 132 fF each, 12.5 kohm in stage 1
 
 * delay stage 1
+* its resistors are 12 um long, not 16.3 um. on the drawn driver the decode's
+* wait for the precharge to be sensed off lengthens the step from reset to
+* steering, which stage 1 sets, and shortens the steering handover, which
+* stage 2 sets, by about 1.9 ns at ss_cold
 xs1a_p drive1a chain0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xs1a_n drive1a chain0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1a_r drive1a ramp1a vss sky130_fd_pr__res_high_po w=0.35 l=16.3
+xs1a_r drive1a ramp1a vss sky130_fd_pr__res_high_po w=0.35 l=12
 xs1a_c ramp1a vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xs1b_p drive1b ramp1a vdd vdd sky130_fd_pr__pfet_01v8 w=2.86 l=0.25 ad=0.8294 as=0.8294 pd=6.3 ps=6.3
 xs1b_n drive1b ramp1a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs1b_r drive1b ramp1b vss sky130_fd_pr__res_high_po w=0.35 l=16.3
+xs1b_r drive1b ramp1b vss sky130_fd_pr__res_high_po w=0.35 l=12
 xs1b_c ramp1b vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xs1c_p chain1 ramp1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.43 l=0.25 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
 xs1c_n chain1 ramp1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -233,81 +237,4 @@ xpa_n2 charge_a rst_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xpa_n3 charge_a charge_req_a_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpa_op pre_a_n charge_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpa_on pre_a_n charge_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-cw0 clk_n_n vss 1f
-cw1 clk_n vss 2f
-cw2 chain0 vss 2f
-cw3 drive1a vss 2f
-cw4 ramp1a vss 2f
-cw5 drive1b vss 2f
-cw6 ramp1b vss 2f
-cw7 chain1 vss 2f
-cw8 drive2a vss 2f
-cw9 ramp2a vss 2f
-cw10 drive2b vss 2f
-cw11 ramp2b vss 2f
-cw12 chain2 vss 2f
-cw13 drive3a vss 2f
-cw14 ramp3a vss 2f
-cw15 drive3b vss 2f
-cw16 ramp3b vss 2f
-cw17 chain3 vss 2f
-cw18 d0_n vss 2f
-cw19 d0 vss 2f
-cw20 d1_n vss 2f
-cw21 d1 vss 2f
-cw22 d2_n vss 2f
-cw23 d2 vss 2f
-cw24 d3_n vss 2f
-cw25 d3 vss 2f
-cw26 on_tail_b vss 2f
-cw27 on_pre_b vss 2f
-cw28 rst_b_p1 vss 1f
-cw29 rst_b_p2 vss 1f
-cw30 rst_b_p3 vss 1f
-cw31 steer_req_b_n1 vss 1f
-cw32 steer_req_b_n_p1 vss 1f
-cw33 steer_req_b_n_p2 vss 1f
-cw34 steer_req_b_n vss 2f
-cw35 steer_b_p1 vss 1f
-cw36 steer_b_p2 vss 1f
-cw37 steer_b vss 2f
-cw38 charge_req_b_n1 vss 1f
-cw39 charge_req_b_n2 vss 1f
-cw40 charge_req_b_n_p1 vss 1f
-cw41 charge_req_b_n vss 2f
-cw42 charge_b_p1 vss 1f
-cw43 charge_b_p2 vss 1f
-cw44 charge_b vss 2f
-cw45 on_tail_a vss 2f
-cw46 on_pre_a vss 2f
-cw47 rst_a_p1 vss 1f
-cw48 rst_a_p2 vss 1f
-cw49 rst_a_p3 vss 1f
-cw50 steer_req_a_n1 vss 1f
-cw51 steer_req_a_n_p1 vss 1f
-cw52 steer_req_a_n_p2 vss 1f
-cw53 steer_req_a_n vss 2f
-cw54 steer_a_p1 vss 1f
-cw55 steer_a_p2 vss 1f
-cw56 steer_a vss 2f
-cw57 charge_req_a_n1 vss 1f
-cw58 charge_req_a_n2 vss 1f
-cw59 charge_req_a_n_p1 vss 1f
-cw60 charge_req_a_n vss 2f
-cw61 charge_a_p1 vss 1f
-cw62 charge_a_p2 vss 1f
-cw63 charge_a vss 2f
-cw64 pd_n vss 2f
-cw65 pd_slow vss 2f
-cw66 cut_n vss 2f
-cw67 cut_n1 vss 1f
-cw68 cut vss 5f
-cw69 tail_b_s vss 1f
-cw70 pre_b_s vss 1f
-cw71 tail_a_s vss 1f
-cw72 pre_a_s vss 1f
-cw73 steer_a_s vss 1f
-cw74 steer_b_s vss 1f
 .ends

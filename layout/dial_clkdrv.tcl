@@ -42,8 +42,6 @@ proc spec {name key} {
 # capacitor stand beside the inverter that drives them, and each tap
 # follows the stage whose output it reads.
 set chain_row {
-    {resistor cd_r}
-    {capacitor cd_c}
     {gate cut_nand {cn_p1 cn_p2} {cn_n1 cn_n2}}
     {gate cut_inverter {cut_p} {cut_n}}
     {gate pd_inverter {pdi_p} {pdi_n}}
@@ -62,10 +60,21 @@ set chain_row {
     {gate stage3_b {s3b_p} {s3b_n}} {resistor s3b_r} {capacitor s3b_c}
     {gate stage3_c {s3c_p} {s3c_n}}
     {gate tap3 {t3a_p t3b_p} {t3a_n t3b_n}}
+    {resistor cd_r}
+    {capacitor cd_c}
 }
 
 # decode row: pair b from the spine to the axis, pair a its mirror image
-set decode_row {}
+# beyond the axis, so that the two pairs see the same wiring
+set decode_row {
+    {gate steering_request {qb_p1 qb_p2 qb_p3 qb_p4} {qb_n1 qb_n2 qb_n3 qb_n4}}
+    {gate steering {sb_op sb_oc sb_p3 sb_p2 sb_p1} {sb_on - sb_n3 sb_n2 sb_n1}}
+    {gate precharge_sensor {spb_c spb_p} {- spb_n}}
+    {gate reset {rb_p1 rb_p2 rb_p3 rb_p4} {rb_n1 rb_n2 rb_n3 rb_n4}}
+    {gate tail_sensor {stb_c stb_p} {- stb_n}}
+    {gate precharge {pb_p1 pb_p2 pb_p3 pb_op} {pb_n1 pb_n2 pb_n3 pb_on}}
+    {gate precharge_request {cb_p1 cb_p2 cb_p3 cb_p4} {cb_n1 cb_n2 cb_n3 cb_n4}}
+}
 
 # spacings: a riser of a pmos terminal lies clear of the column, an nmos
 # riser lift further out, and neighbouring columns keep gap between them,
@@ -167,6 +176,11 @@ proc place {table x0 side {twins 0}} {
                     cx [expr {$x + $half}] side $side]
                 set x [expr {$x + 2 * $half + $gap}]
             }
+            spacer {
+                set half [expr {[lindex $entry 1] / 2.0}]
+                lappend parts [dict create kind spacer half $half cx [expr {$x + $half}] side $side]
+                set x [expr {$x + 2 * $half + $gap}]
+            }
             capacitor {
                 set name [lindex $entry 1]
                 set half [expr {[spec $name w] / 2.0 + 0.14}]
@@ -194,7 +208,8 @@ proc mirrored {parts axis} {
     return $result
 }
 
-# terminals of a part that reach the channel, {net x} each
+# terminals of a part that reach the channel, {net x pull} each, pull 1
+# for a riser from above and -1 for one from below
 proc terminals {p} {
     global clear lift
     set result {}
@@ -204,7 +219,7 @@ proc terminals {p} {
     switch [dict get $p kind] {
         mos {
             foreach role {pmos nmos} rail {vdd vss} out [list $clear [expr {$clear + $lift}]] \
-                    turn {-1 1} {
+                    turn {-1 1} pull {1 -1} {
                 set name [dict get $p $role]
                 if {$name eq "-" || $name eq ""} {
                     continue
@@ -213,10 +228,10 @@ proc terminals {p} {
                 need {$body eq $rail} "$name: body on $body, not $rail"
                 foreach net [list $source $drain] dir {-1 1} {
                     if {$net ne $rail} {
-                        lappend result [list $net [expr {$cx + $dir * $s * ($half + $out)}]]
+                        lappend result [list $net [expr {$cx + $dir * $s * ($half + $out)}] $pull]
                     }
                 }
-                lappend result [list $gate [expr {$cx + $turn * $s * 0.45}]]
+                lappend result [list $gate [expr {$cx + $turn * $s * 0.45}] $pull]
             }
         }
         resistor {
@@ -224,7 +239,7 @@ proc terminals {p} {
             lassign [spec $name nets] first second body
             need {$body eq "vss"} "$name: body on $body"
             lassign [res_ends $p] top_x bottom_x
-            lappend result [list $first $top_x] [list $second $bottom_x]
+            lappend result [list $first $top_x 1] [list $second $bottom_x [expr {[bars $name] % 2 ? -1 : 1}]]
         }
     }
     return $result
@@ -290,9 +305,15 @@ proc twin {name} {
 # drawing
 
 set risers {}
-proc riser {net x y1 y2} {
+proc riser {net x y1 y2 {layer metal2}} {
     global risers
-    stub $x $y1 $y2
+    if {$layer eq "metal4"} {
+        vbar metal3 $x $y1 $y2
+        via2 $x $y1
+        via3 $x $y2
+    } else {
+        stub $x $y1 $y2
+    }
     lappend risers [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $net]
 }
 
@@ -302,7 +323,7 @@ proc land {net x y {to track}} {
     if {$to eq "rail"} {
         riser $net $x $y [dict get $row $net]
     } else {
-        riser $net $x $y [dict get $row track $net]
+        riser $net $x $y [dict get $row track $net] [dict get $row layer $net]
     }
 }
 
@@ -439,70 +460,143 @@ proc draw_capacitor {p cy} {
 set ports {vdd vss clk pd rst_a rst_b tail_a_n tail_b_n pre_a_n pre_b_n}
 set x0 0.0
 
-lassign [place $chain_row $x0 1] chain_parts chain_end
-set rows [list chain $chain_parts]
-if {[llength $decode_row]} {
-    lassign [place $decode_row $x0 1 1] pair_b pair_b_end
-    set axis [expr {$pair_b_end + $gap / 2.0}]
-    set pair_a [mirrored $pair_b $axis]
-    lappend rows decode [concat $pair_b [lreverse $pair_a]]
+proc nets_of {parts} {
+    set result {}
+    foreach p $parts {
+        foreach terminal [terminals $p] {
+            lappend result [lindex $terminal 0]
+        }
+    }
+    return [lsort -unique $result]
 }
+
+# The nets that the two rows share rise from the chain row to the decode
+# row in a zone of metal3 trunks on the decode row's axis, so that both
+# pairs are fed from their middle. The zone takes a spacer in the chain
+# row after the tap nearest to the axis. Its trunks run from nets of pair
+# b alone on the left to nets of pair a alone on the right.
+lassign [place $decode_row 0 1 1] pair_b pair_b_end
+set pair_b_nets [nets_of $pair_b]
+set pair_a_nets [nets_of [mirrored $pair_b 0]]
+lassign [place $chain_row $x0 1] chain_parts chain_end
+set chain_nets [nets_of $chain_parts]
+set zone {}
+foreach net [lsort -unique [concat $pair_b_nets $pair_a_nets]] {
+    if {$net in $chain_nets && $net ni {vdd vss}} {
+        lappend zone [list $net [expr {$net ni $pair_a_nets ? 0 : ($net ni $pair_b_nets ? 2 : 1)}]]
+    }
+}
+set zone [lmap entry [lsort -integer -index 1 $zone] {lindex $entry 0}]
+set zone_width [expr {([llength $zone] - 1) * $pitch + 1.0}]
+set target [expr {$x0 + $pair_b_end + $gap + $zone_width / 2.0}]
+
+set after -1
+for {set k 0} {$k < [llength $chain_row]} {incr k} {
+    if {[string match {gate tap*} [lindex $chain_row $k]]} {
+        set end [lindex [place [lrange $chain_row 0 $k] $x0 1] 1]
+        if {$after < 0 || abs($end - $target) < $distance} {
+            set after $k
+            set distance [expr {abs($end - $target)}]
+        }
+    }
+}
+need {$after >= 0} "the chain row has no tap to put the trunk zone after"
+set chain_row [linsert $chain_row [expr {$after + 1}] [list spacer $zone_width]]
+lassign [place $chain_row $x0 1] chain_parts chain_end
+foreach p $chain_parts {
+    if {[dict get $p kind] eq "spacer"} {
+        set axis [dict get $p cx]
+    }
+}
+set shift [expr {$axis - ($pair_b_end + $gap + $zone_width / 2.0)}]
+lassign [place $decode_row $shift 1 1] pair_b pair_b_end
+set pair_a [mirrored $pair_b $axis]
+set rows [list chain $chain_parts decode [concat $pair_b [lreverse $pair_a]]]
 
 # landings of every row's terminals on its channel
 set landings [dict create]
+set pulls [dict create]
 foreach {key parts} $rows {
     dict set landings $key [dict create]
     foreach p $parts {
         foreach terminal [terminals $p] {
-            lassign $terminal net x
-            dict set landings $key $net [concat [expr {[dict exists $landings $key $net] ? \
-                [dict get $landings $key $net] : {}}] $x]
+            lassign $terminal net x pull
+            set xs [expr {[dict exists $landings $key $net] ? [dict get $landings $key $net] : {}}]
+            dict set landings $key $net [concat $xs $x]
+            dict lappend pulls $net $pull
         }
     }
 }
 
-# The spine holds a metal3 trunk for every net that two rows share and for
-# a supply that a gate takes from the channel; the trunks stand left of
-# the rows' outermost risers.
-set spine {}
-foreach {key parts} $rows {
-    foreach net [dict keys [dict get $landings $key]] {
-        if {$net in {vdd vss}} {
-            continue
-        }
-        foreach {other unused} $rows {
-            if {$other ne $key && [dict exists $landings $other $net] && $net ni $spine} {
-                lappend spine $net
-            }
-        }
-    }
-}
+# trunks: the zone's, then vss and vdd left of both rows
 set trunk [dict create]
-set x [expr {$x0 - 2.4}]
-foreach net [concat [lsort $spine] {vss vdd}] {
+set x [expr {$axis - $zone_width / 2.0 + 0.5}]
+foreach net $zone {
     dict set trunk $net $x
-    set x [expr {$x - ($net in {vdd vss} ? 1.6 : $pitch)}]
+    set x [expr {$x + $pitch}]
 }
-set left [expr {$x + 0.5}]
+set x [expr {min($x0, $shift) - 2.4}]
+dict set trunk vss $x
+dict set trunk vdd [expr {$x - 1.5}]
+set left [expr {$x - 2.6}]
 foreach {key parts} $rows {
     foreach net [dict keys [dict get $landings $key]] {
         if {[dict exists $trunk $net]} {
-            dict lappend landings $key $net [dict get $trunk $net]
+            dict set landings $key $net [concat [dict get $landings $key $net] [dict get $trunk $net]]
         }
     }
 }
 
-# tracks of each row; in the decode row a net of pair b and its image in
-# pair a share one track
+# Tracks of each row. A net of pair b and its image in pair a share one
+# metal2 track, and nets reached from above lie high and those reached from
+# below low. The trunk nets run on metal4 lines instead, spread over the
+# decode row's channel and laid above the delay capacitors in the chain
+# row, which leaves the metal2 channels to the local nets. Each d line has
+# its complement far from it, since the two switch together in opposite
+# directions.
+proc order {index pulls} {
+    set weight [dict create]
+    dict for {net track} $index {
+        foreach pull [dict get $pulls $net] {
+            dict lappend weight $track $pull
+        }
+    }
+    set ranked [lsort -real -index 1 [lmap track [dict keys $weight] {
+        set list [dict get $weight $track]
+        list $track [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$list]] / [llength $list]}]
+    }]]
+    set place [dict create]
+    set k 0
+    foreach entry $ranked {
+        dict set place [lindex $entry 0] $k
+        incr k
+    }
+    set result [dict create]
+    dict for {net track} $index {
+        dict set result $net [dict get $place $track]
+    }
+    return $result
+}
+
+proc line_rank {net} {
+    if {[string match d*_n $net]} {
+        return 2
+    }
+    return [expr {[regexp {^d\d$} $net] ? 0 : 1}]
+}
+
 set geometry [dict create]
 foreach {key parts} $rows {
     set items {}
+    set high {}
     set nets [dict get $landings $key]
     dict for {net xs} $nets {
         set span [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
         set image [partner $net]
         set origin [regsub -all {(^|_)a(_|$)} $net {\1b\2}]
-        if {$key eq "decode" && $image ne $net && [dict exists $nets $image]} {
+        if {[dict exists $trunk $net]} {
+            lappend high [list [list $net] [list $span]]
+        } elseif {$key eq "decode" && $image ne $net && [dict exists $nets $image]} {
             set other [dict get $nets $image]
             lappend items [list [list $net $image] [list $span \
                 [list [expr {[tcl::mathfunc::min {*}$other] - 0.2}] [expr {[tcl::mathfunc::max {*}$other] + 0.2}]]]]
@@ -511,8 +605,62 @@ foreach {key parts} $rows {
         }
     }
     lassign [assign $items] index count
-    dict set geometry $key index $index
+    set index [order $index $pulls]
+    set place [dict create]
+    set layer [dict create]
+    dict for {net track} $index {
+        dict set place $net [expr {($track - ($count - 1) / 2.0) * $pitch}]
+        dict set layer $net metal2
+    }
+    set channel_top [expr {($count - 1) / 2.0 * $pitch + 0.2}]
+
+    lassign [assign $high] line_index lines
+    set rank [dict create]
+    dict for {net line} $line_index {
+        set r [line_rank $net]
+        if {![dict exists $rank $line] || $r < [dict get $rank $line]} {
+            dict set rank $line [list $r $net]
+        }
+    }
+    set k 0
+    set position [dict create]
+    foreach entry [lsort -index 1 [lmap line [dict keys $rank] {list $line [dict get $rank $line]}]] {
+        dict set position [lindex $entry 0] $k
+        incr k
+    }
+    set line_top $channel_top
+    set line_bottom [expr {-$channel_top}]
+    if {$lines} {
+        if {$key eq "decode"} {
+            set step 1.6
+            set base [expr {-($lines - 1) / 2.0 * $step}]
+        } else {
+            set step 1.0
+            set base 0
+            set xs [concat {*}[lmap net [dict keys $line_index] {dict get $nets $net}]]
+            set from [tcl::mathfunc::min {*}$xs]
+            set to [tcl::mathfunc::max {*}$xs]
+            foreach p $parts {
+                set cx [dict get $p cx]
+                set half [dict get $p half]
+                if {[dict get $p kind] eq "capacitor" && $cx - $half < $to + 0.5 && $cx + $half > $from - 0.5} {
+                    set base [expr {max($base, $half + 0.5)}]
+                }
+            }
+        }
+        dict for {net line} $line_index {
+            dict set place $net [expr {$base + [dict get $position $line] * $step}]
+            dict set layer $net metal4
+        }
+        set line_top [expr {max($channel_top, $base + ($lines - 1) * $step + 0.3)}]
+        set line_bottom [expr {min(-$channel_top, $base - 0.3)}]
+    }
+    dict set geometry $key place $place
+    dict set geometry $key layer $layer
     dict set geometry $key count $count
+    dict set geometry $key channel_top $channel_top
+    dict set geometry $key line_top $line_top
+    dict set geometry $key line_bottom $line_bottom
 }
 
 # Heights about each row's channel axis: pmos outlines stand margin above
@@ -521,7 +669,7 @@ foreach {key parts} $rows {
 # of the tracks.
 foreach {key parts} $rows {
     set count [dict get $geometry $key count]
-    set channel_top [expr {($count - 1) / 2.0 * $pitch + 0.2}]
+    set channel_top [dict get $geometry $key channel_top]
     set pmos_base [expr {$channel_top + $margin}]
     set nmos_top [expr {-$channel_top - $margin}]
     set top $pmos_base
@@ -556,6 +704,8 @@ foreach {key parts} $rows {
     }
     dict set geometry $key pmos_base $pmos_base
     dict set geometry $key nmos_top $nmos_top
+    set top [expr {max($top, [dict get $geometry $key line_top])}]
+    set bottom [expr {min($bottom, [dict get $geometry $key line_bottom])}]
     dict set geometry $key vdd [expr {$top + $rail_gap}]
     dict set geometry $key vss [expr {$bottom - $rail_gap}]
     dict set geometry $key right [expr {$right + 1.5}]
@@ -576,9 +726,10 @@ foreach {key parts} $rows {
     set axis_y [dict get $geometry $key axis]
     set count [dict get $geometry $key count]
     set row [dict create vdd [expr {$axis_y + [dict get $geometry $key vdd]}] \
-        vss [expr {$axis_y + [dict get $geometry $key vss]}] ends {}]
-    dict for {net index} [dict get $geometry $key index] {
-        dict set row track $net [expr {$axis_y + ($index - ($count - 1) / 2.0) * $pitch}]
+        vss [expr {$axis_y + [dict get $geometry $key vss]}] ends {} \
+        layer [dict get $geometry $key layer]]
+    dict for {net y} [dict get $geometry $key place] {
+        dict set row track $net [expr {$axis_y + $y}]
     }
 
     foreach p $parts {
@@ -607,12 +758,17 @@ foreach {key parts} $rows {
         }
     }
 
-    # tracks, with a via2 where a track meets its trunk
+    # tracks, each joined to its trunk where it has one
     dict for {net xs} [dict get $landings $key] {
         set y [dict get $row track $net]
-        hbar metal2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        set layer [dict get $row layer $net]
+        hbar $layer $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
         if {[dict exists $trunk $net]} {
-            via2 [dict get $trunk $net] $y
+            if {$layer eq "metal4"} {
+                via3 [dict get $trunk $net] $y
+            } else {
+                via2 [dict get $trunk $net] $y
+            }
             dict lappend reach $net $y
         }
     }
@@ -630,7 +786,7 @@ foreach {key parts} $rows {
     foreach net [dict keys [dict get $landings $key]] {
         if {$net ni $labelled} {
             lappend labelled $net
-            tag $net metal2 [expr {[tcl::mathfunc::min {*}[dict get $landings $key $net]] + 0.3}] \
+            tag $net [dict get $row layer $net] [expr {[tcl::mathfunc::min {*}[dict get $landings $key $net]] + 0.3}] \
                 [dict get $row track $net] [expr {[lsearch $ports $net] + 1 ? [lsearch $ports $net] + 1 : -1}]
         }
     }
