@@ -1,7 +1,8 @@
 # dial_clkdrv: the input gates, delay chain and taps in one row with each
-# delay's resistor and capacitor beside its inverters, the decode of pair b
-# and its mirror image for pair a in the row above, and a spine of metal3
-# trunks at the left that joins the two rows.
+# delay's resistor and capacitor beside its inverters, and the decode of
+# pair b with its mirror image for pair a in the row above. The taps reach
+# the decode through a zone of trunks on the pairs' axis, and the supplies
+# join at the left.
 
 source layout/draw.tcl
 load dial_clkdrv -silent
@@ -64,8 +65,8 @@ set chain_row {
     {capacitor cd_c}
 }
 
-# decode row: pair b from the spine to the axis, pair a its mirror image
-# beyond the axis, so that the two pairs see the same wiring
+# decode row: pair b up to the axis and pair a its mirror image beyond it,
+# so that the two pairs see the same wiring
 set decode_row {
     {gate steering_request {qb_p1 qb_p2 qb_p3 qb_p4} {qb_n1 qb_n2 qb_n3 qb_n4}}
     {gate steering {sb_op sb_oc sb_p3 sb_p2 sb_p1} {sb_on - sb_n3 sb_n2 sb_n1}}
@@ -549,11 +550,12 @@ foreach {key parts} $rows {
 
 # Tracks of each row. A net of pair b and its image in pair a share one
 # metal2 track, and nets reached from above lie high and those reached from
-# below low. The trunk nets run on metal4 lines instead, spread over the
-# decode row's channel and laid above the delay capacitors in the chain
-# row, which leaves the metal2 channels to the local nets. Each d line has
-# its complement far from it, since the two switch together in opposite
-# directions.
+# below low. The trunk nets run on metal4 lines instead, 1.6 um apart
+# across the decode row and above the delay capacitors in the chain row,
+# which leaves the metal2 channels to the local nets; metal4 is thick, and
+# the lines' coupling to each other was most of the taps' load at 0.9 um.
+# Each d line has its complement far from it, since the two switch
+# together in opposite directions.
 proc order {index pulls} {
     set weight [dict create]
     dict for {net track} $index {
