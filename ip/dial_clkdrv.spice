@@ -37,20 +37,24 @@ xcut_n cut cut_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * each delay stage is two rc half-delays whose ramps move in opposite directions,
 * so a process skew that moves an inverter threshold lengthens one crossing and
-* shortens the other. about 17 kohm into 132 fF each, 11.5 kohm in stage 1
+* shortens the other. about 17 kohm into 132 fF each in stage 3, 10 kohm in
+* stage 1 and 16 kohm in stage 2
 
 * delay stage 1
-* its resistors are 11 um long, not 16.3 um. on the drawn driver the decode's
-* wait for the precharge to be sensed off lengthens the step from reset to
-* steering, which stage 1 sets, and shortens the steering handover, which
-* stage 2 sets, by about 1.9 ns at ss_cold
+* stage 1's resistors are 9.5 um long and stage 2's 15.3 um, not 16.3 um. on the
+* drawn driver the decode's wait for the precharge to be sensed off lengthens
+* the step from reset to steering, which stage 1 sets, and shortens the
+* steering handover, which stage 2 sets. at clk fall pair b leaves on a later
+* tap output than pair a, which lengthens that handover by about 1.3 ns at
+* ss_cold, so stage 2 is shortened too, as far as the interlock's margin at
+* ff_cold allows
 xs1a_p drive1a chain0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xs1a_n drive1a chain0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1a_r drive1a ramp1a vss sky130_fd_pr__res_high_po w=0.35 l=11
+xs1a_r drive1a ramp1a vss sky130_fd_pr__res_high_po w=0.35 l=9.5
 xs1a_c ramp1a vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xs1b_p drive1b ramp1a vdd vdd sky130_fd_pr__pfet_01v8 w=2.86 l=0.25 ad=0.8294 as=0.8294 pd=6.3 ps=6.3
 xs1b_n drive1b ramp1a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs1b_r drive1b ramp1b vss sky130_fd_pr__res_high_po w=0.35 l=11
+xs1b_r drive1b ramp1b vss sky130_fd_pr__res_high_po w=0.35 l=9.5
 xs1b_c ramp1b vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xs1c_p chain1 ramp1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.43 l=0.25 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
 xs1c_n chain1 ramp1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -58,11 +62,11 @@ xs1c_n chain1 ramp1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * delay stage 2
 xs2a_p drive2a chain1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xs2a_n drive2a chain1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2a_r drive2a ramp2a vss sky130_fd_pr__res_high_po w=0.35 l=16.3
+xs2a_r drive2a ramp2a vss sky130_fd_pr__res_high_po w=0.35 l=15.3
 xs2a_c ramp2a vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xs2b_p drive2b ramp2a vdd vdd sky130_fd_pr__pfet_01v8 w=2.86 l=0.25 ad=0.8294 as=0.8294 pd=6.3 ps=6.3
 xs2b_n drive2b ramp2a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs2b_r drive2b ramp2b vss sky130_fd_pr__res_high_po w=0.35 l=16.3
+xs2b_r drive2b ramp2b vss sky130_fd_pr__res_high_po w=0.35 l=15.3
 xs2b_c ramp2b vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xs2c_p chain2 ramp2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.43 l=0.25 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
 xs2c_n chain2 ramp2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

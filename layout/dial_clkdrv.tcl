@@ -308,6 +308,11 @@ proc twin {name} {
 set risers {}
 proc riser {net x y1 y2 {layer metal2}} {
     global risers
+
+    # a riser that barely moves still needs the metal3 area of a wire
+    if {abs($y2 - $y1) < 0.3} {
+        vbar metal3 $x [expr {$y1 - 0.3}] [expr {$y1 + 0.3}]
+    }
     if {$layer eq "metal4"} {
         vbar metal3 $x $y1 $y2
         via2 $x $y1
@@ -550,7 +555,7 @@ foreach {key parts} $rows {
 
 # Tracks of each row. A net of pair b and its image in pair a share one
 # metal2 track, and nets reached from above lie high and those reached from
-# below low. The trunk nets run on metal4 lines instead, 1.6 um apart
+# below low. The trunk nets run on metal4 lines instead, 2.4 um apart
 # across the decode row and above the delay capacitors in the chain row,
 # which leaves the metal2 channels to the local nets; metal4 is thick, and
 # the lines' coupling to each other was most of the taps' load at 0.9 um.
@@ -634,7 +639,7 @@ foreach {key parts} $rows {
     set line_bottom [expr {-$channel_top}]
     if {$lines} {
         if {$key eq "decode"} {
-            set step 1.6
+            set step 2.4
             set base [expr {-($lines - 1) / 2.0 * $step}]
         } else {
             set step 1.0
