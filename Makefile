@@ -63,6 +63,9 @@ $(GDS): build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	fi
 	@echo "layout: $@, log in build/layout_$*.log"
 
+# the clock driver's script reads its device sizes from the schematic
+build/gds/dial_clkdrv.gds: ip/dial_clkdrv.spice
+
 # an explicit make layout always draws again, as the planted layout faults need
 layout:
 	@rm -f $(GDS)
