@@ -805,14 +805,16 @@ foreach {key parts} $rows {
     }
 }
 
-# spine
+# trunks
 dict for {net ys} $reach {
     set width [expr {$net in {vdd vss} ? 1.0 : 0.4}]
-    vbar metal3 [dict get $trunk $net] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-        [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] $width
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    vbar metal3 [dict get $trunk $net] $low $high $width
+    lappend risers [list [dict get $trunk $net] $low $high $net]
 }
 
-# no two risers of different nets may meet
+# no two risers or trunks of different nets may meet
 foreach a $risers {
     lassign $a xa la ha na
     foreach b $risers {
