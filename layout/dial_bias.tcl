@@ -39,30 +39,7 @@ foreach net {ntop1 ntop2 ngate vss ibias pd_buf pd_buf_n pd pbias vdd} {
     dict set bus $net [expr {$bus_top - $index * $bus_pitch}]
     incr index
 }
-proc bus {net} {
-    global bus
-    return [dict get $bus $net]
-}
 
-# Every tap is a via2 on a metal3 track that runs down to its net's bus;
-# the tracks are drawn once all taps are known.
-set taps [dict create]
-proc tap {x y net} {
-    global taps
-    dict lappend taps [list $x $net] $y
-}
-
-proc tracks {} {
-    global taps
-    dict for {key ys} $taps {
-        lassign $key x net
-        set top [tcl::mathfunc::max {*}$ys]
-        vbar metal3 $x $top [bus $net]
-        foreach y [concat $ys [list [bus $net]]] {
-            via2 $x $y
-        }
-    }
-}
 
 # A one-finger device with strip 0 brought out to the left, strip 1 and
 # the gate to the right and the body from the ring's bottom to the left.
@@ -97,16 +74,6 @@ proc single {type name cx cy w l nets left right} {
     tap $x $y $body
 }
 
-# tracks from x on, one a net
-proc channel {x nets} {
-    global track
-    set columns [dict create]
-    foreach net $nets {
-        dict set columns $net $x
-        set x [expr {$x + $track}]
-    }
-    return $columns
-}
 
 # cascode resistor: ibias at the top, ngate at the bottom, ring on vss
 

@@ -43,44 +43,8 @@ foreach net {diode inn vref vss gate sense ref vota pd_n pbias vdd} {
     dict set bus $net [expr {$bus_top - $index * $bus_pitch}]
     incr index
 }
-proc bus {net} {
-    global bus
-    return [dict get $bus $net]
-}
 
-# Every tap is a via2 on a metal3 track that runs down to its net's bus;
-# the tracks are drawn once all taps are known. A net with no bus has all
-# its taps on one track, which then spans only them.
-set taps [dict create]
-proc tap {x y net} {
-    global taps
-    dict lappend taps [list $x $net] $y
-}
 
-proc tracks {} {
-    global taps bus
-    dict for {key ys} $taps {
-        lassign $key x net
-        if {[dict exists $bus $net]} {
-            lappend ys [bus $net]
-        }
-        vbar metal3 $x [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys]
-        foreach y $ys {
-            via2 $x $y
-        }
-    }
-}
-
-# tracks from x on, one a net
-proc channel {x nets} {
-    global track
-    set columns [dict create]
-    foreach net $nets {
-        dict set columns $net $x
-        set x [expr {$x + $track}]
-    }
-    return $columns
-}
 
 # A one-finger device with strip 0 and the body brought out to the left,
 # strip 1 and the gate to the right. Both strips take their vias at the

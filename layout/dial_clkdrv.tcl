@@ -814,15 +814,6 @@ dict for {net ys} $reach {
     lappend risers [list [dict get $trunk $net] $low $high $net]
 }
 
-# no two risers or trunks of different nets may meet
-foreach a $risers {
-    lassign $a xa la ha na
-    foreach b $risers {
-        lassign $b xb lb hb nb
-        if {$na ne $nb && abs($xa - $xb) < 0.75 && $la < $hb + 0.5 && $lb < $ha + 0.5} {
-            refuse "risers of $na and $nb meet at x $xa, $xb ($la to $ha, $lb to $hb)"
-        }
-    }
-}
+check_risers $risers
 
 write_cell dial_clkdrv

@@ -278,16 +278,7 @@ riser vss $link_x [dict get $track vss] [dict get $rail vss]
 dict lappend landings vss $link_x
 dict lappend landings rail_vss $link_x
 
-# no two risers of different nets may meet
-foreach a $risers {
-    foreach b $risers {
-        lassign $a xa la ha na
-        lassign $b xb lb hb nb
-        if {$na ne $nb && abs($xa - $xb) < 0.75 && $la < $hb + 0.5 && $lb < $ha + 0.5} {
-            refuse "risers of $na and $nb meet at x $xa, $xb ($la to $ha, $lb to $hb)"
-        }
-    }
-}
+check_risers $risers
 
 # tracks, rails and ports
 

@@ -84,10 +84,6 @@ foreach net {out source vss vf vsense pd pbias vdd} {
     dict set bus $net [expr {$bus_top - $index * $bus_pitch}]
     incr index
 }
-proc bus {net} {
-    global bus
-    return [dict get $bus $net]
-}
 
 # r_filt: two bars in one ring, joined at the top as rmid
 

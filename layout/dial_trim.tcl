@@ -327,15 +327,7 @@ foreach item $terminals {
     stub $x $y $to
     lappend risers [list $x [expr {min($y, $to)}] [expr {max($y, $to)}] $net]
 }
-foreach a $risers {
-    foreach b $risers {
-        lassign $a xa la ha na
-        lassign $b xb lb hb nb
-        if {$na ne $nb && abs($xa - $xb) < 0.75 && $la < $hb + 0.5 && $lb < $ha + 0.5} {
-            refuse "risers of $na and $nb meet at x $xa, $xb ($la to $ha, $lb to $hb)"
-        }
-    }
-}
+check_risers $risers
 
 dict for {net ends} $reach {
     lassign $ends from to

@@ -341,3 +341,58 @@ proc unit_x {name k} {
 proc pad_y {name side} {
     return [expr {[g $name cy] + $side * ([g $name l] / 2.0 + 1.0)}]
 }
+
+# Buses, taps and tracks: a cell script sets the dict bus (net to the y of
+# its metal2 bus) and calls tap for every via2 on a metal3 track; tracks then
+# draws each track from its taps down to its net's bus. A net with no bus
+# has all its taps on one track, which then spans only them.
+
+proc bus {net} {
+    global bus
+    return [dict get $bus $net]
+}
+
+set taps [dict create]
+proc tap {x y net} {
+    global taps
+    dict lappend taps [list $x $net] $y
+}
+
+proc tracks {} {
+    global taps bus
+    dict for {key ys} $taps {
+        lassign $key x net
+        if {[dict exists $bus $net]} {
+            lappend ys [bus $net]
+        }
+        vbar metal3 $x [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys]
+        foreach y $ys {
+            via2 $x $y
+        }
+    }
+}
+
+# tracks from x on, one a net, track apart
+proc channel {x nets} {
+    global track
+    set columns [dict create]
+    foreach net $nets {
+        dict set columns $net $x
+        set x [expr {$x + $track}]
+    }
+    return $columns
+}
+
+# refuse where two vertical risers of different nets, each {x low high net},
+# come within 0.75 um across and 0.5 um along
+proc check_risers {risers} {
+    foreach a $risers {
+        lassign $a xa la ha na
+        foreach b $risers {
+            lassign $b xb lb hb nb
+            if {$na ne $nb && abs($xa - $xb) < 0.75 && $la < $hb + 0.5 && $lb < $ha + 0.5} {
+                refuse "risers of $na and $nb meet at x $xa, $xb ($la to $ha, $lb to $hb)"
+            }
+        }
+    }
+}
