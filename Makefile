@@ -10,7 +10,7 @@ LAYOUT_CELLS = $(sort $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(w
 GDS = $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 main: $(GDS)
-	@echo "make main: the main bench (bench/main.sp) at tt on one core, silent for about 4 to 5 minutes"
+	@echo "make main: the main bench (bench/main.sp) at tt on one core, silent for about 10 minutes"
 	@signoff sim signoff/dial.toml main --corner tt --out build/main > build/main.log 2>&1 || \
 		{ cat build/main.log; echo "make main: signoff sim failed, log in build/main.log"; exit 1; }
 	@python3 tools/figures.py --need gain_error_pct build/main/spec/main/tt/run.log

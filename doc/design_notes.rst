@@ -371,6 +371,35 @@ configurations at SIGNOFF PASS and every figure of the channel's table as in
 the 3e21f84 run. The spread of 15 CPU-minutes between the two runs of the same
 netlists is most likely the spread between repeated runs on this machine.
 
+With every leaf drawn and the trim added (three more configurations, the
+trim's three command benches and its fault), ``.ci/run`` on a clean clone of
+commit 44e8355 with ../shared beside it and an empty HOME ended with "every
+step passed" in 2209 s (36.8 min) of wall time and 259.9 CPU-minutes (15356 s
+user, 241 s system, ``/usr/bin/time -v``) on 8 cores, all nine
+configurations at SIGNOFF PASS. That is over the 200 CPU-minutes that CI is held to, and the overrun is
+not mended yet. For about its first 10 minutes a ``make main`` on one core and
+one main run of the crossings shared the machine. The sums of each run's
+wall time (from its deck's start to its log's end) put ripple at 77 minutes,
+main at 53, handover at 27, overload at 19, ratio at 18, wakeup at 16, clkdrv
+at 14 and trim_ripple at 12, against 23, 11, 9, 5, 5, 7 and 7 CPU-minutes in
+the table above for the benches it has. The transients of the whole channel
+grew two to five times dearer since the 0ab8cab run. The clock driver's
+extraction is the most likely cause, because it adds coupled nodes to every
+fast edge, but the trim's switches and the clamp's extraction came in at the
+same time, and no run separated them. A ripple run of 24 us took 70
+CPU-seconds with the driver extracted and 59 with its schematic (Channel with
+every leaf drawn), both on a loaded machine, so the driver alone does not
+explain it. The run before it, on commit
+4f4e80b, which judged trim_residual's samples at tt alone, also passed every
+step, in 57.5 min and 302 CPU-minutes, but it shared the machine with ``make
+crossings`` for most of that time (a load near 16 on 8 cores), which inflates
+the CPU time of every process, so its figure is not the run's cost. The trim's
+own benches took about 4 CPU-minutes (trim, 150 runs of about 2 s), 10
+(trim_ripple, 20 runs of about 30 s) and a few seconds (trim_step), timed
+through ``signoff sim`` on two workers while other work shared the machine.
+The three new configurations took 0.7 (dial_trim), 0.2 (dial_clamp) and 2.5
+(dial_clkdrv) CPU-minutes each when timed alone, within their 3.
+
 Earlier whole runs
 ~~~~~~~~~~~~~~~~~~
 
@@ -471,9 +500,10 @@ diode of 400 um of nfet_01v8_lvt (four units, l 0.42 um) runs from inn to vref
 through a 10 um lvt switch. The switch and the diode units (xsw and xd1 to xd4)
 have their body on vref and sit in one p-well on vref inside a deep n-well on
 vdd, so none of their junctions is biased while the loop holds inn at vref. The
-reference, sense and driver NMOS (xnr, xns and xgn) have their body on vss and
-sit in the substrate. They must stay out of the p-well, because their sources
-are on vss and vota, below vref. A copy of the clamp with those three on vref
+reference, sense and driver NMOS (xnr, xns, and xgn with xgnp below it) have
+their body on vss and sit in the substrate. They must stay out of the p-well,
+because their sources are on vss and vota, below vref. A copy of the clamp with
+xnr, xns and xgn on vref
 drew 660 nA from vref at ss_hot and ff_hot through their forward-biased source
 junctions. clamp_leakage measures the current into inn and does not see that
 current. The switch closes only when vota falls near vss. A common-gate
@@ -1295,6 +1325,335 @@ instead brought the two strips' bars too close on every single-finger switch
 The kit's mismatch depends on W·L alone, so no simulated figure of these two
 blocks sees the interdigitation, the common centroid or the shared wells.
 
+Trim layout
+-----------
+
+dial_trim is drawn by ``layout/dial_trim.tcl`` as one row of 37 single-finger
+units, each in its own ring with the same orientation and the same wiring,
+with the reference PMOS at the left end, the five enables and two steering
+switches together at the right end, and the decode in a second row of 22
+devices beside them. The unit order is a dummy, the ruler sequence 4 3 4 2 4 3
+4 1 4 3 4 2 4 3 4, two diode units, the single trim0 unit, and the mirror image
+of that half, with a dummy at the other end (gate, drain and source on vss).
+Every bit and the diode units are symmetric about the trim0 unit, so each
+centroid is the row's centre. The cell measures 362.8 by 12.0 um, 4,354 um2
+(``dial_trim.area_um2``). ``signoff run signoff/dial_trim.toml`` passes DRC and
+LVS and meets both rows at every corner.
+
+.. image:: dial_trim.png
+   :width: 200px
+
+The first drawing ran sum as a track below the row, crossed by the risers of
+the steering gates, which coupled 0.40 and 0.72 fF into it and gave a handover
+charge of 1.06 fC. Alternating the switches' orientation and placing the sign
+inverter beside them cut the coupling to 0.35 and 0.33 fF, but the charge rose
+to 1.46 fC, because the coupling of steer_p had partly cancelled the charge
+that sum carries from dp's level to dn's. sum is now a 0.2 um metal2 bar above
+the switch rings, which no steering riser crosses (0.087 and 0.107 fF, about
+5.2 fF in all).
+
+.. list-table:: ``signoff run signoff/dial_trim.toml``, extracted
+   :header-rows: 1
+
+   * - Corner
+     - One code's step (nA)
+     - Handover charge, worst of dn and dp at both handovers (fC)
+   * - tt
+     - 17.23
+     - 1.03
+   * - ss_cold
+     - 16.04
+     - 0.86
+   * - ss_hot
+     - 16.29
+     - 0.89
+   * - ff_cold
+     - 18.50
+     - 1.18
+   * - ff_hot
+     - 18.90
+     - 1.22
+
+The schematic with its wire loads gave at most 0.84 fC (ff_hot), and 0.71 fC
+without them, with the same step. The run took 0.7 CPU-minutes.
+
+Clamp layout
+------------
+
+dial_clamp is drawn by ``layout/dial_clamp.tcl``. The switch (two fingers of 5
+um) and the four diode units (ten fingers of 10 um each) sit in one row in a
+p-tap ring on vref, drawn with the kit's guard-ring generator, inside a deep
+n-well drawn with the kit's deep n-well procedure, whose n-well ring is tied
+to vdd. inn is on the switch's shared inner strip, so the junction on the
+summing node stays small. The reference, sense and driver NMOS (xnr, xns, xgn
+and xgnp) stand in a column in the substrate with their body on vss, and the
+four PMOS in a column beyond, at least 4.5 um from the deep n-well (nwell.7,
+which the script checks). The cell measures 81.4 by 45.2 um, 3,679 um2
+(``dial_clamp.area_um2``).
+
+.. image:: dial_clamp.png
+   :width: 200px
+
+The extraction gives the isolated p-well its own net, the body of xsw and xd1
+to xd4 on vref and that of the four substrate NMOS on vss. A copy of the
+schematic with xns's body on vref failed LVS on that body, so LVS holds the
+placement that S4 of the design review asks for. The kit's generator for the
+nfet has no deep n-well option in this version.
+
+The block's rows come from ``dial_clamp_vref``, with pbias from a diode of four
+lvt units at 10 uA. clamp_vref_current is the current from vref with the
+switch open, inn 4 mV above and below vref and vota at 0.085 V, averaged over
+1 to 2 us of a transient, at the hot corners. Its limit, 100 nA, is the vref
+pin's budget in power-down (pd_vref_current), where the clamp is closed.
+clamp_closing is the time from a 20 ns fall of vota to vss until the clamp
+sinks 2.3 uA with inn held 0.5 V above vref. Until it closes, 2.3 uA of excess
+input charges inn's 22 pF by about 0.1 V/us, so within its 1 us limit inn stays
+under the clamp's lowest level (0.21 V at ff_hot) and overload_recovery does
+not move. Capacitance moves it: 50 fF more on the extracted sense node gave
+0.187 to 0.214 us, and 50 fF on the switch gate 0.105 to 0.140 us.
+
+.. list-table:: ``signoff run signoff/dial_clamp.toml``, extracted
+   :header-rows: 1
+
+   * - Corner
+     - Current from vref (nA)
+     - Closing time (us)
+   * - tt
+     - 3.1e-5
+     - 0.107
+   * - ss_cold
+     - 3.1e-5
+     - 0.122
+   * - ss_hot
+     - 7.1e-4
+     - 0.112
+   * - ff_cold
+     - 3.1e-5
+     - 0.099
+   * - ff_hot
+     - 7.1e-4
+     - 0.095
+
+The schematic with its wire loads gave 0.0024 nA at both hot corners and 0.059
+to 0.074 us. The p-well to deep n-well junction (about 940 um2) is not in the
+extraction. The kit's model of that junction gives about 0.6 pA at ss_hot,
+small against the limit. The current is printed in nA with ``as_printed``,
+because signoff took 0.0007 nA for a figure missing its unit's prefix. The first
+drawing failed met2.2 (0.13 um) between the via2 on a 0.42 um PMOS's drain
+track and that device's gate bar, which crossed the track, and each column's
+tracks are now ordered with the gate's nearest the device. In the channel
+with the clamp extracted, clamp_leakage read 0.73 pA at ff_hot against 2.36
+pA on the schematic, and overload_recovery 92.15, 82.63 and 51.20 us at
+ss_cold, ss_hot and ff_hot, against 92.15, 82.61 and 51.21 us (``signoff sim``
+of ``clamp`` and ``overload`` with only the clamp's layout key added). The run
+took 13 CPU-seconds.
+
+Clock driver layout
+-------------------
+
+dial_clkdrv is drawn by ``layout/dial_clkdrv.tcl`` in two rows. The lower row
+holds the input gates and the power-down cut, tap 0, and each delay stage
+(inverter, resistor, MIM, inverter, resistor, MIM, inverter) followed by its
+tap, with the cut's resistor folded into seven bars and its 22.4 um capacitor
+at the right end. The upper row holds pair b's decode and, as its mirror
+image, pair a's, so that the two pairs' wiring loads match. Each gate is a
+column of its PMOS above its NMOS with the nets in a metal2 channel between
+them. The tap outputs and cut rise through a zone of metal3 trunks on the
+pairs' axis and run on metal4 lines 2.4 um apart, so both pairs are fed from
+the middle. The script reads every device's size and nets from
+ip/dial_clkdrv.spice through a table of gates, so the Makefile draws the cell
+again when the schematic changes, and seven sizes changed in a copy still drew
+clean. The cell measures 326.2 by 46.9 um, 15,303 um2 (``dial_clkdrv.area_um2``)
+and draws in about 4 s.
+
+.. image:: dial_clkdrv.png
+   :width: 200px
+
+The block's rows are the clkdrv bench's, on the driver alone with the switch
+gates of dial_inpair as its loads: the phase delay within 3 to 10 ns and the
+three overlap figures at zero, at every corner. ``signoff run
+signoff/dial_clkdrv.toml`` took 2.5 CPU-minutes.
+
+.. list-table:: ``signoff run signoff/dial_clkdrv.toml``, extracted
+   :header-rows: 1
+
+   * - Corner
+     - td (ns)
+     - Overlaps (ns)
+   * - tt
+     - 4.79 to 5.47
+     - 0
+   * - ss_cold
+     - 7.33 to 8.65
+     - 0
+   * - ss_hot
+     - 6.62 to 7.87
+     - 0
+   * - ff_cold
+     - 3.32 to 3.79
+     - 0
+   * - ff_hot
+     - 3.35 to 3.83
+     - 0
+
+The first extraction gave td from 3.24 to 11.99 ns and a precharge overlap of
+0.23 ns at ff_cold. The tap outputs carried 58 to 100 fF with complementary
+lines side by side coupling 30 fF, the decode's nets 13 to 30 fF against the
+schematic's estimates of 1 to 2 fF, and each ramp about 12 fF of the MIM's
+fringe. The tap outputs moved to metal4, fed from the central trunks (34 to 53
+fF), and the sensors were placed beside their readers. The drawn decode then
+waits longer for a precharge to be sensed off, which lengthens the step from
+reset to steering that stage 1 sets and shortens the steering handover that
+stage 2 sets, and at the fall of clk pair b leaves on a later tap output than
+pair a, which adds about 1.3 ns to that handover at ss_cold. The three delay
+stages are therefore no longer equal. Stage 1's resistors are 9.5 um and stage
+2's 15.3 um, against 16.3 um in stage 3.
+
+.. list-table:: Phase delay of the drawn driver against its delay resistors (ns)
+   :header-rows: 1
+
+   * - Resistors (stage 1 / 2 / 3)
+     - ss_cold, most
+     - ss_hot, most
+     - ff_cold, least
+   * - 16.3 / 16.3 / 16.3 um
+     - 11.23
+     - 10.34
+     - 3.47
+   * - 14 / 14 / 14 um
+     - 10.37
+     -
+     - 3.00
+   * - 9.5 / 15.3 / 16.3 um
+     - 8.65
+     - 7.87
+     - 3.32
+
+Under mismatch (10 samples in the channel at ss_cold, ss_hot and ff_cold),
+stage 1 at 12 um reached 10.14 ns and at 11 um 10.29 ns at ss_cold, and stage 2
+at 15.0 um gave a precharge overlap of 0.048 ns at ff_cold, sample 8. With
+9.5 / 15.3 / 16.3 um td ran from 3.19 to 9.23 ns over those samples and every
+overlap was zero. The driver's own power-down current at ff_hot is 24.3 nA
+extracted against 27.7 nA on the schematic with its wire loads.
+
+A run of the channel's clkdrv bench with 10 samples at tt and ff_hot, corners
+where no mismatch row of the driver runs, gave a precharge overlap of 0.061 ns
+at ff_hot, sample 8, on the bench's 5 ns low runt: the runt's end at tap 1
+meets its start at tap 2, so pair b's tail turns off and on again while its
+precharge starts. The nominal rows at ff_hot read zero. ``make runts``, which
+sweeps every runt width at ss_hot_lowrc, ss_cold and ff_cold, was not run on
+the drawn driver.
+
+Offset-difference trim
+----------------------
+
+dial_trim sits inside dial_ota. A reference PMOS (pfet_01v8_lvt, w 1 um, l
+2.95 um) on pbias feeds 68 nA into four NMOS diode units, and 31 sink units of
+the same size (nfet_01v8, w 2 um, l 4 um) mirror it in groups of 1, 2, 4, 8 and
+16 for trim0 to trim4. Each group reaches the node sum through an enable switch
+on its trim pin, and two steering switches take sum from dn while pair a alone
+conducts and from dp while pair b alone conducts, or the reverse with trim5
+set. The decode makes the two steering gates from tail_a_n and tail_b_n with
+two inverters and two NOR gates, and two transmission-gate multiplexers swap
+them by the sign. The decode stays powered in power-down, so its devices are
+at l 0.5 um (the multiplexers at l 0.15 um have no path from vdd to vss).
+
+A unit sinks 17.2 nA at tt and 16.0 to 18.9 nA over the corners
+(``dial_trim_step``, row trim_unit_step). The reference was first drawn at l 2
+um and gave 26.6 nA a unit at tt, because a 1 um wide lvt device carries more
+than its W/L share of a 20 um unit of the pbias diode. l 3.1 um gave 16.1 nA
+and l 2.9 um 17.4 nA, so it is l 2.95 um. The step in the offset difference is
+2 I/gm1, and gm1 and the bias current rise together at the fast corners, so the
+step stays within 0.192 to 0.199 mV over the corners (row trim_step) against
+the 0.192 mV that 17 nA gives at tt's gm1 of 0.177 mS.
+
+The plan had the steering make-before-break, with both switches closed while
+both pairs conduct. dn and dp sit 32 to 79 mV apart at the five corners (dp 0.47
+to 0.60 V, dn 0.44 to 0.52 V in static operating points at zero and full scale
+on the low range), and two closed switches of w 0.42 um join them through
+about 10 kohm, which would pass several microamperes between them for a phase
+delay at every handover. The steering is therefore break-before-make. For one
+td at each handover sum is on neither node, and the enabled units draw their
+charge from sum and their own drains, which the next node refills, so the
+charge of a half period is unchanged. The enables sit beside the steering
+switches, so the node that changes sides carries only seven drains. At code 0
+it still carries its capacitance from dp's level to dn's at each handover,
+which with the switches' gate charge is the block's second row,
+trim_handover_charge.
+
+The search at test is made once a part at 27 C and 1.8 V. It reads the offset
+difference D at code 0 and at code 31 (trim5 clear), takes the step as the
+difference over 31, and sets the code to -D0 over the step, rounded and
+clipped to 31 of either sign. The ``trim`` bench does this for each corner and
+sample in one ngspice process driven in pipe mode by ``bench/trim.py``, which
+reads each D back and sends the next code, and then measures D with the found
+code at the corner's own supply and temperature. Its deck is dial_ota with
+dial_bias in unity feedback with static phase sources, whose only uses of vdd
+are sources, so the script moves the supply with ``alter`` and the temperature
+with ``option temp``. At ss_hot that gave pair a's offset at 27 C and 1.8 V as
+1.45673 mV, exactly as a reload with ``alterparam vdd``, ``reset`` and ``option
+temp`` did, and back at the corner the same 0.813054 mV as the corner's own
+first operating point. A reload costs about 1.3 s of the 2 s that a run
+takes. ``trim_ripple`` runs the same search on the whole channel, where a phase
+change needs a reload because the clock level and the nodeset follow it, and
+then the low range's ripple transient with the found code. The two are
+separate benches because signoff runs a command at every corner and sample of
+every row that reads it, and trim_residual's 150 runs of a transient would
+take about 70 CPU-minutes. ``trim_step`` reads D at codes 0 and 31 at the
+corner with no search.
+
+The ``model`` bench measures the offsets of dial_ota at codes 0 and 31 in each
+static phase, and the model takes the step, the code and the residual from
+them, and the ripple that an offset difference leaves from the channel's
+closed-loop gain from v_inp to out at the clock's odd harmonics. Its ripple for
+each mV of offset difference agrees with the one that ``make transfer``
+measured on the transistors:
+
+.. list-table:: Ripple of the low range for each mV of offset difference (mV pp per mV)
+   :header-rows: 1
+
+   * - Corner
+     - Model (``signoff sim signoff/dial.toml model --samples 0`` on commit e911b1c)
+     - ``make transfer`` (the run in Offset difference and its limit)
+   * - tt
+     - 0.391
+     - 0.382
+   * - ss_cold
+     - 0.304
+     - 0.289
+   * - ss_hot
+     - 0.294
+     - 0.274
+   * - ff_cold
+     - 0.537
+     - 0.537
+   * - ff_hot
+     - 0.510
+     - 0.497
+
+In the ``.ci/run`` on a clean clone of commit 44e8355 the code found at 27 C
+and 1.8 V left an offset difference of -0.173 to 0.240 mV (ss_cold, samples 22 and 25) over the 30 samples at the
+five corners (trim_residual, at most 0.5 mV either way), against an untrimmed
+offset difference at 27 C and 1.8 V of -3.24 to 2.35 mV (sigma 1.42 mV over the 150 runs) in dial_ota over the same
+samples. The codes ran from -19 to 13 and none was clipped. The residual grows
+away from 27 C and 1.8 V, because the step and the offset difference move with
+temperature, most at ss_cold. The low range's ripple with the found code was at
+most 0.596 mV pp (ff_cold, sample 8) against 1.467 mV pp untrimmed (ripple_low,
+ff_cold, sample 5), and one code's step was 0.192 mV (ss_hot) to 0.199 mV
+(ss_cold). The trimmed ripple is mostly the handover glitch, which the
+channel's ripple with no mismatch shows. The sigma of the offset difference in
+dial_ota (1.42 mV) is larger than the 1.05 mV of dial_inpair's own row, which
+holds dp and dn at fixed voltages, so the mirror load and the second stage add
+to it in the OTA. No run split that difference further.
+
+The planted fault draws the dp steering switch's path for a set sign bit to
+pair b's phase (tests/faults/trim_sign_path.patch, a patch of
+layout/dial_trim.tcl). With trim5 set both switches then close while pair b
+conducts and join dn to dp, so a part that needs a negative code ends far
+from zero. On commit ce652de ``signoff sim signoff/dial.toml trim --corner tt
+--samples 30`` with the patch applied gave trim_residual from -104.96 to 0.12
+mV, 15 of 30 samples outside.
+
 Channel with five drawn leaves
 ------------------------------
 
@@ -1316,6 +1675,22 @@ and 0.560 mV pp with only the input stage drawn, so the rise lies in the part
 that mismatch makes. The extracted leaves put more devices in the netlist, and
 the kit's draws follow the device order, so the same seeds most likely give the
 pairs other offsets. No run separated that from the drawn leaves' capacitance.
+
+Channel with every leaf drawn
+-----------------------------
+
+``signoff/dial.toml`` simulates all eight leaves from their extractions. With
+the clock driver drawn, the low range's ripple with no mismatch at tt rose from
+0.352 to 0.483 mV pp (``signoff sim signoff/dial.toml ripple --corner tt
+--samples 0`` on commit 96a33f3, against the same with the driver's layout key
+removed). The drawn driver's phase steps are unequal in a different way from
+the schematic's (see Clock driver layout), and the handover glitch follows
+them. The worst ripple under mismatch stays at 1.47 mV pp (ff_cold, sample 5)
+against 3 mV in the ``.ci/run`` on a clean clone of commit 44e8355. A ripple
+run of 24 us took about 70 CPU-seconds with the driver extracted against 59
+with its schematic, both timed on a loaded machine, and ``make main`` on a
+fresh clone took 10.7 minutes on one core while other runs shared the machine,
+against 4.3 minutes with five leaves drawn.
 
 Idle-pair leakage at fs and 105 C
 ---------------------------------
@@ -1647,15 +2022,24 @@ the first run, pair_vsg fell from 0.904 V to 0.877 V, the idle-pair leakage at
 fs_hot_1v98 rose from 0.59 nA to 1.45 nA (at most 20 nA), and the noise moved by
 0.02 pA.
 
-Run with five leaves drawn
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Run with every leaf drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make crossings`` on commit d529b58, with dial_inpair, dial_stage2,
-dial_feedback, dial_filter and dial_bias extracted and the main bench added,
-took 44.1 min of wall time and 341 CPU-minutes on 8 cores (20347 s user, 112 s
-system). The table is that run's spec/table.md with the row names.
+``make crossings`` on commit 96a33f3, with every leaf extracted and the trim
+benches added, now runs the benches whose rows have samples at two samples and
+the others at the nominal point alone, because ``--samples 2`` had also run
+main and overload at their samples, which set no row (most of the 341
+CPU-minutes of the run before). It took 441 CPU-minutes (26324 s user, 137 s
+system) and 2 h 8 min of wall time. That run shared the machine with a whole
+``.ci/run`` for most of its time, and was stopped for about 20 minutes so that
+the ``.ci/run`` could finish. The stop let the main bench at sf_hot_1v98 reach
+signoff's time-out of 30 minutes, so that corner was run again alone
+(``signoff sim sweeps/crossings.toml main --corner sf_hot_1v98``), which gave
+a gain error of 3.84%. Its time does not say what the sweep takes on an idle machine. The
+table is the two runs' spec/table.md with the row names, and the main rows
+come from the run logs of all 14 corners.
 
-.. list-table:: Worst over the 14 crossing corners, five leaves drawn
+.. list-table:: Worst over the 14 crossing corners, every leaf drawn
    :header-rows: 1
 
    * - Row
@@ -1664,73 +2048,73 @@ system). The table is that run's spec/table.md with the row names.
      - Where
      - Status
    * - main_typical
-     - at most 7%
-     - 19.9749
+     - at most 7 %
+     - 19.9951
      - ff_hot_highrc
      - missed
    * - main_corners
-     - at most 25%
-     - 19.9749
+     - at most 25 %
+     - 19.9951
      - ff_hot_highrc
      - met
    * - range_ratio
      - at least 9.9, at most 10.1
-     - 10.0272
-     - sf_hot_highrc sample 2
+     - 9.9474
+     - ss_cold_lowrc sample 2
      - met
    * - bandwidth_high
      - at least 8 kHz
-     - 9.47525
+     - 9.4753
      - ff_hot_highrc
      - met
    * - bandwidth_low
      - at least 80 kHz
-     - 84.7621
+     - 84.765
      - ff_hot_highrc
      - met
    * - phase_margin_high
      - at least 50 deg
-     - 103.934
+     - 103.92
      - ss_hot_lowrc
      - met
    * - phase_margin_low
      - at least 50 deg
-     - 96.8756
+     - 96.861
      - ss_hot_lowrc
      - met
    * - noise_high
      - at most 50 pA rms
-     - 19.4375
+     - 19.437
      - ss_hot_lowrc
      - met
    * - psrr_high
      - at least 30 dB
-     - 42.6852
+     - 42.657
      - sf_cold_highrc
      - met
    * - psrr_low
      - at least 30 dB
-     - 43.7894
+     - 43.764
      - sf_cold_highrc
      - met
    * - ripple_low
      - at most 3 mV pp
-     - 1.41212
-     - ss_cold_lowrc sample 1
+     - 0.92941
+     - ss_cold_lowrc sample 2
      - met
    * - pair_vsg
      - at most 0.9 V
-     - 0.876732
+     - 0.87673
      - sf_cold_highrc
      - met
    * - steering_drop
      - at most 30 mV
-     - 12.5395
+     - 12.54
      - sf_hot_1v98
      - met
    * - tail_headroom
      - at least 0.15 V
-     - 0.287523
+     - 0.28752
      - sf_cold_highrc
      - met
    * - first_stage_nodes
@@ -1740,27 +2124,27 @@ system). The table is that run's spec/table.md with the row names.
      - met
    * - idle_pair_leakage
      - at most 20 nA
-     - 1.46526
+     - 1.4648
      - fs_hot_1v98
      - met
    * - ibias_pin_margin
      - at least 0.4 V
-     - 0.520591
+     - 0.52059
      - fs_cold_highrc
      - met
    * - follower_source_headroom
      - at least 0.3 V
-     - 0.465553
+     - 0.46555
      - sf_cold_highrc
      - met
    * - vota_floor
      - at least 0.085 V
-     - 0.0866899
+     - 0.08669
      - ff_hot_highrc
      - met
    * - second_stage_saturation
      - at least 0 V
-     - 0.0253214
+     - 0.025321
      - ff_hot_highrc
      - met
    * - reset_steering_overlap
@@ -1780,7 +2164,7 @@ system). The table is that run's spec/table.md with the row names.
      - met
    * - phase_delay
      - at least 3, at most 10 ns
-     - 3.98834
+     - 3.8414
      - ff_hot_1v62
      - met
    * - handover_dead_time
@@ -1795,12 +2179,12 @@ system). The table is that run's spec/table.md with the row names.
      - met
    * - overload_recovery
      - at most 100 us
-     - 94.1659
+     - 94.161
      - fs_cold_highrc
      - met
    * - phase_delay_mismatch
      - at least 3, at most 10 ns
-     - 3.83458
+     - 3.7122
      - ff_hot_1v62 sample 2
      - met
    * - reset_steering_overlap_mismatch
@@ -1825,49 +2209,61 @@ system). The table is that run's spec/table.md with the row names.
      - met
    * - rf_high
      - at least 750, at most 1250 kohm
-     - 1210.78
+     - 1210.8
      - ff_hot_highrc
      - met
    * - rf_low
      - at least 75, at most 125 kohm
-     - 121.078
+     - 121.08
      - ff_hot_highrc
      - met
    * - psrr_high_margin
      - at least 40 dB
-     - 42.6852
+     - 42.657
      - sf_cold_highrc
      - met
    * - psrr_low_margin
      - at least 40 dB
-     - 43.7894
+     - 43.764
      - sf_cold_highrc
      - met
    * - noise_high_margin
      - at most 20 pA rms
-     - 19.4375
+     - 19.437
      - ss_hot_lowrc
      - met
+   * - trim_residual
+     - at least -0.5, at most 0.5 mV
+     - 0.06697
+     - ff_hot_1v62 sample 2
+     - met
+   * - trimmed_ripple
+     - at most 1 mV pp
+     - 0.76559
+     - ss_cold_lowrc sample 1
+     - met
+   * - trim_step
+     - at least 0.144, at most 0.24 mV
+     - 0.20616
+     - ff_hot_1v62
+     - met
 
-main_typical is the only row missed. Its 7% is the typical part's limit, which
-the locked limits hold at tt alone, because the kit's nominal resistor holds
-only there. ``signoff sim --corner`` judges it at every crossing named, where
-the resistor sits at the ends of its spread, and it read above 7% at 10 of the
-14. main_corners,
-the same figure against the spread, was met with 19.97% at ff_hot_highrc.
+main_typical is a row at tt alone, because the kit's nominal resistor holds
+only there, and ``signoff sim --corner`` judges it at every crossing named,
+where the resistor sits at the ends of its spread. main_corners, the same
+figure against the spread, was met. Every other row was met.
 
-Against the run after both repairs the bandwidths fell from 9.84 to 9.48 kHz and
-from 88.3 to 84.8 kHz (ff_hot_highrc), the supply rejection from 43.06 to
-42.69 dB and from 44.14 to 43.79 dB (sf_cold_highrc), and the overload recovery
-rose from 90.6 to 94.2 us (fs_cold_highrc). vota_floor (0.0867 V against
-0.085 V), second_stage_saturation (0.025 V), pair_vsg (0.877 V) and the noise
-(19.44 pA against the 20 pA margin row) stayed where they were. The tightest
-margins are still vota_floor and the noise margin row.
-
-``--samples 2`` runs every listed bench at its two samples as well as at the
-nominal point, and the rows of main, overload, headroom, loop and the other
-benches without samples read the nominal point alone. The 28 sample runs of
-main and the 28 of overload took most of the run's CPU time and set no row.
+Against the run with five leaves drawn, the bandwidths stayed at 9.48 and
+84.8 kHz (ff_hot_highrc), the supply rejection at 42.66 and 43.76 dB
+(sf_cold_highrc), the noise at 19.44 pA (ss_hot_lowrc) and the overload
+recovery at 94.2 us (fs_cold_highrc). The phase delay under mismatch now lies
+between 3.71 and 8.55 ns at the crossings. The worst ripple read 0.929 mV pp
+(ss_cold_lowrc, sample 2) against 1.412 mV pp (ss_cold_lowrc, sample 1)
+before. The kit's draws follow the device order, and the extracted leaves put
+other devices in the netlist, so the same seeds give other samples and the two
+figures are not a like-for-like comparison. With the trim the ripple is at
+most 0.766 mV pp (ss_cold_lowrc, sample 1). The trim's residual stays
+within 0.067 mV and its step within 0.185 to 0.206 mV at every crossing.
 
 Noise model
 -----------

@@ -218,7 +218,11 @@ below did not hold, and each was fixed in the circuit. The runs named are
        directions. td was then at most 8.67 ns at the crossings and 9.34 ns
        at the corners (ss_cold), and 9.36 ns at the corners after the later
        interlock repair (design notes). Its least is 3.38 ns (ff_cold) in
-       the ``.ci/run`` on a clean clone of commit 75bbec3.
+       the ``.ci/run`` on a clean clone of commit 75bbec3. With the driver
+       drawn and its first two stages shortened (design notes, Clock driver
+       layout), td is 3.32 to 8.65 ns at the corners and 3.19 to 9.23 ns over
+       the mismatch samples in the ``.ci/run`` on a clean clone of commit
+       44e8355.
      - ``clkdrv`` rows at every corner, phase_delay_mismatch with 10 samples
        at ss_cold and ff_cold, and the crossings run.
 
@@ -344,8 +348,11 @@ cases below did not hold.
        the p-well and the other NMOS in the substrate on vss. The netlist
        comment is corrected with the circuit, and in the layout only the
        switch and the diode go in the p-well.
-     - The clamp's own block row on its current from vref at the hot corners,
-       once dial_clamp is drawn.
+     - clamp_vref_current in ``signoff/dial_clamp.toml``, the current from
+       vref with the switch open at ss_hot and ff_hot, at most 100 nA (the vref
+       pin's budget in power-down): 7.1e-4 nA at both, extracted, in
+       the ``.ci/run`` on a clean clone of commit 44e8355. LVS of the drawn clamp compares the bodies: a schematic copy
+       with xns on vref failed it.
    * - S5
      - Datasheet: the clock-stopped vref current of 0.16 nA is the sensor's
        10 Mohm across the loop's 1.58 mV systematic input offset, which the
@@ -441,6 +448,24 @@ carried the planned switches.
        print the ibias pin's current. The PMOS of the clock driver and the range decoder that are off in power-down are at l 0.25 to 0.3 um, or pull up through a series device that a delayed signal (cut) opens. The lvt loads of the second stage and the follower feed their nodes through switches on the drain side that open in power-down.
      - pd_supply_current at tt, pd_supply_current_corners at every corner:
        1.0 nA at tt and 482 nA at ff_hot in the ``.ci/run`` on a clean clone of commit 0ab8cab.
+   * - P3
+     - The trim's step was sized for pairs in weak inversion (gm1 0.28 mS).
+       The pairs run in moderate inversion, with gm1 0.177 mS at tt and 0.163
+       to 0.193 mS over the corners, so the planned 27 nA step would have
+       moved the offset difference by 0.28 to 0.33 mV and missed trim_step at
+       every corner. The plan's estimate of +26% for the step at 105 C was
+       wrong too, because at a fixed process the step moves by +1.2% (ss) and
+       -5.9% (ff) from 27 C to 105 C.
+     - medium
+     - dial_trim sinks 17 nA a unit, mirrored from a 68 nA reference that
+       pbias feeds, so its current follows the bias and is not shaped for
+       temperature. 31 codes of either sign cover about 6 mV. The code is
+       found once at 27 C and 1.8 V from the offset difference at codes 0 and
+       31, and held.
+     - trim_step at every corner, 0.192 (ss_hot) to 0.199 mV (ss_cold);
+       trim_residual over 30 samples at every corner, -0.173 to 0.240 mV
+       (ss_cold); trimmed_ripple at most 0.596 mV pp (ff_cold, sample 8),
+       all in the ``.ci/run`` on a clean clone of commit 44e8355.
    * - P4
      - Run time: 152 CPU-minutes on an idle machine and 207 to 225 under
        load before power-down, the trim and the other layouts, against 200.

@@ -40,7 +40,6 @@ foreach net {ntop1 ntop2 ngate vss ibias pd_buf pd_buf_n pd pbias vdd} {
     incr index
 }
 
-
 # A one-finger device with strip 0 brought out to the left, strip 1 and
 # the gate to the right and the body from the ring's bottom to the left.
 # The two strips take their vias at different heights, so a device as
@@ -73,7 +72,6 @@ proc single {type name cx cy w l nets left right} {
     hbar metal2 $y [expr {$x - 0.2}] $cx
     tap $x $y $body
 }
-
 
 # cascode resistor: ibias at the top, ngate at the bottom, ring on vss
 

@@ -44,8 +44,6 @@ foreach net {diode inn vref vss gate sense ref vota pd_n pbias vdd} {
     incr index
 }
 
-
-
 # A one-finger device with strip 0 and the body brought out to the left,
 # strip 1 and the gate to the right. Both strips take their vias at the
 # device's centre, which a finger pitch of 0.75 um or more leaves room for,

@@ -109,7 +109,6 @@ foreach net $nets {
 }
 set channel_top [expr {$y - $pitch}]
 
-
 # gate row
 
 # name, type, w, l, then drain, gate, source and body as in the schematic
